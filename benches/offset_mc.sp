@@ -1,0 +1,57 @@
+wimbex offset referred to the comparator, one mismatch sample
+.include cells/mdac_core.spice
+.include cells/wimbex.spice
+
+* ESTIMATION CONVERSION
+* Forced b1 = 0 on a shorted input. Start is seen on the edge at 5.1 us, after the precharge.
+.param vin=0 cal=1 force=0 t_en=400n t_start=4900n
+.include benches/fixture.spice
+Vclk clk_src 0 pulse(0 {vddd} 99.5n 1n 1n 311.5n 625n)
+
+* SEQUENCER
+Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
++ [d_valid d_b14 d_b13 d_b12 d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0
++ d_pre d_fval d_force d_e2_rst d_e2_amp d_e2_trk d_e1_rst d_e1_hld d_e1_thd d_e1_cal d_e1_smp] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/wimbex_seq_cosim.vvp"] delay=0.1n
+
+* COMPARATOR THRESHOLD
+* A second comparator of the same sample, clocked at 50 MHz under a slow +-40 mV ramp from OTA-like sources.
+* The input at its first 1 is its threshold, resolved to about 0.2 mV.
+Vramp_p ramp_p 0 pwl(0 0.88 500n 0.88 10.5u 0.92)
+Vramp_n ramp_n 0 pwl(0 0.92 500n 0.92 10.5u 0.88)
+Rramp_p ramp_p test_p 1k
+Rramp_n ramp_n test_n 1k
+Cramp_p test_p 0 2.4p
+Cramp_n test_n 0 2.4p
+Vck_test ck_src 0 pulse(0 {vddd} 600n 1n 1n 9n 20n)
+Xck_test ck_src 0 0 vddd vddd ck_test sky130_fd_sc_hd__buf_4
+Xcmp_test test_p test_n ck_test q_test qb_test vdda 0 comparator
+Xq_load q_test 0 0 vddd vddd q_test_b sky130_fd_sc_hd__inv_1
+Xqb_load qb_test 0 0 vddd vddd qb_test_b sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(vddd) v(xwimbex.outp) v(xwimbex.outn) v(dec) v(test_p) v(test_n) v(q_test)
+tran 0.5n 10.8u
+
+* RESIDUE AFTER EACH AMPLIFY PHASE
+* Cycle 0 opens on the edge at 5.725 us; P_k ends on the edge opening cycle k + 1.
+let step = 1
+while step le 7
+  let t_end = 5.725u + (step + 1) * 625n - 2n
+  meas tran out_p find v(xwimbex.outp) at=$&t_end
+  meas tran out_n find v(xwimbex.outn) at=$&t_end
+  meas tran used find v(dec) at=$&t_end
+  let residue = out_p - out_n
+  let decision = used gt v(vddd)[0] / 2
+  echo "residue $&step $&residue $&decision"
+  let step = step + 1
+end
+
+meas tran t_flip when v(q_test)=0.9 rise=1
+meas tran in_p find v(test_p) at=t_flip
+meas tran in_n find v(test_n) at=t_flip
+let threshold = in_p - in_n
+echo "comparator_threshold $&threshold"
+.endc
+.end

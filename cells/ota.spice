@@ -1,0 +1,151 @@
+.subckt ota inp inn outp outn vcm c1 c1_b c2 c2_b pre pre_b en ibias vdda vss
+
+* ENABLE
+XMEP enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable inverter, logic size
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ enable inverter, logic size
+
+* BIAS
+XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=1 m=7 ad=0.415 as=0.415 pd=3.44 ps=3.44 $ input diode, 1 uA/um at L 1 (tt gm/ID 14), 10 uA
+XMB1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=1 ad=0.415 as=0.415 pd=3.44 ps=3.44 $ sink for vbp, 1.45 uA
+XMB2 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=1 ad=0.415 as=0.415 pd=3.44 ps=3.44 $ sink for vbpc, 1.45 uA
+XMPD pd1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ PMOS bias diode, 0.75 uA/um at L 2 (tt gm/ID 10)
+XMPE vbp vbpc pd1 vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode copy, keeps the diode at the folding node's vds
+XMPC vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.45 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ cascode bias, 1.45 uA at 5 uA per square, 0.17 to 0.30 V above the cascode's vsg (ss -20 to 85 C)
+XMP3 vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ source for vbnc, 1.45 uA
+XMNC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ cascode bias, 3.5 uA/um at L 3.8, sets the sink near 0.22 V
+
+* SINK BIAS
+* Wide-swing diode built from one finger each of the sink and its cascode, 1/8 of the output branch
+XMP4 sb1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=6.08 ps=6.08 $ source for vbn, 1.9 uA
+XMP4C vbn vbpc sb1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode finger
+XMNB nb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink finger, 1.45 uA/um at L 2 (tt gm/ID 12)
+XMNBC vbn vbnc nb1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS cascode finger
+
+* CMFB REFERENCE
+* One-eighth copy of a half circuit at vcm with its folding source diode connected, so vref is the
+* gate voltage the folding sources need for the output common mode at vcm at every corner and
+* temperature. Its devices are single fingers of the main devices, so narrow-width shifts cancel.
+XRP rf vref vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source finger
+XRI rf vcm rt vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input device finger
+XRT rt ibias vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=1 m=2 ad=0.415 as=0.415 pd=3.44 ps=3.44 $ tail fingers, 1/16 of the tail
+XRC vref vbpc rf vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS cascode finger
+XRN vref vbnc rm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS cascode finger
+XRS rm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink finger
+
+* BIAS OFF SWITCHES
+* The sense node has no pull-up of its own: a short off device there leaks enough at ff 85 C to
+* shift the output common mode by 30 mV. The precharge ties it to vref, which goes to vdda.
+XSB0 ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off switch, minimum length
+XSNC vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off switch, minimum length
+XSBN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off switch, minimum length
+XSRF vref en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off switch, minimum length
+XSBP vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off switch, minimum length
+XSPC vbpc en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off switch, minimum length
+
+* INPUT PAIR AND TAIL
+XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=1 m=32 ad=0.415 as=0.415 pd=3.44 ps=3.44 $ tail, 1 uA/um at L 1, 45 uA
+* Matched devices are eight separate instances, so each finger takes its own mismatch draw.
+XM1a foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM1b foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM1c foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM1d foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM1e foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM1f foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM1g foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM1h foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM2a foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM2b foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM2c foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM2d foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM2e foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM2f foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM2g foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+XM2h foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ input pair, gm/ID 20 at L 1 (tt), 440 uS
+
+* FOLDING SOURCES, CMFB CONTROLLED
+XMP1a foldp cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP1b foldp cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP1c foldp cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP1d foldp cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP1e foldp cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP1f foldp cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP1g foldp cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP1h foldp cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP2a foldn cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP2b foldn cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP2c foldn cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP2d foldn cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP2e foldn cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP2f foldn cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP2g foldn cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+XMP2h foldn cmg vdda vdda sky130_fd_pr__pfet_01v8 w=8.75 l=2 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ folding source, gm/ID 10 at L 2 (tt), 37 uA
+
+* CASCODES
+XMC1 outp vbpc foldp vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS cascode, gm/ID 18 at L 0.5 (tt), 14 uA
+XMC2 outn vbpc foldn vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS cascode, gm/ID 18 at L 0.5 (tt), 14 uA
+XMN1 outp vbnc midp vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS cascode, gm/ID 17 at L 1 (tt), 14 uA
+XMN2 outn vbnc midn vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS cascode, gm/ID 17 at L 1 (tt), 14 uA
+
+* SINKS
+XMS1a midp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS1b midp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS1c midp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS1d midp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS1e midp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS1f midp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS1g midp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS1h midp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS2a midn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS2b midn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS2c midn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS2d midn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS2e midn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS2f midn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS2g midn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+XMS2h midn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=2 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ sink, gm/ID 12 at L 2 (tt), 14 uA
+
+* COMPENSATION
+* Output load floor for the comparator-time networks, where only Cs and Cf load the output
+XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF
+XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF
+
+* SWITCHED-CAPACITOR CMFB
+* Zero-volt loop probe between the capacitor common node and the folding source gates
+Vcmprobe cmg cmfb 0
+XCSP outp cmfb sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ sense capacitor
+XCSN outn cmfb sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ sense capacitor
+XCRP toprp botrp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ refresh capacitor
+XCRN toprn botrn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ refresh capacitor
+* The switches are minimum-width lvt pairs: the project's MDAC gate injects enough charge on the
+* sense node to move the output common mode by about 0.1 V at every clock phase.
+XST1PN toprp c1 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XST1PP toprp c1_b outp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+XST1NN toprn c1 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XST1NP toprn c1_b outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+XSB1PN botrp c1 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XSB1PP botrp c1_b cmfb vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+XSB1NN botrn c1 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XSB1NP botrn c1_b cmfb vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+XST2PN toprp c2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XST2PP toprp c2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+XST2NN toprn c2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XST2NP toprn c2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+XSB2PN botrp c2 vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XSB2PP botrp c2_b vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+XSB2NN botrn c2 vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XSB2NP botrn c2_b vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+
+* PRECHARGE
+XPOP outp vcm pre pre_b vdda vss tgate
+XPON outn vcm pre pre_b vdda vss tgate
+XSPCMN cmfb pre vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XSPCMP cmfb pre_b vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+XSPTPN toprp pre vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XSPTPP toprp pre_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+XSPTNN toprn pre vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XSPTNP toprn pre_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+XSPBPN botrp pre vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XSPBPP botrp pre_b vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+XSPBNN botrn pre vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch n, lvt L 0.35 (ss vth 0.60)
+XSPBNP botrn pre_b vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch p, lvt L 0.35 (ss vth 0.56)
+.ends

@@ -1,0 +1,160 @@
+Design review
+=============
+
+The plan was reviewed three times before and during the first build, each time by reviewers who had not worked on it and who were given only the specification and the plan. They worked cases by hand and with short scripts of the residue equation and ran no circuit. Each finding below has a failing case, a fix and the run or test that covers it. No limit of the specification was eased.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The OTA offset counts about 4.5 times against the redundancy window
+     - H adds Vos and P adds about β Vos, so the threshold moves by c/(β − 1) with c ≈ 3.6 Vos. Comparator σ 6 mV and OTA σ 4 mV give 57 mV at 3σ against 40 mV.
+     - serious
+     - Comparator σ ≤ 5 mV, OTA input σ ≤ 2.2 mV. The offset bench adds the comparator threshold and c/(β − 1) from a real H and P sequence.
+     - offset_3sigma row (offset_mc); tests of the offset fit
+   * - 2
+     - The decision and the mode enables race the end of the phase they steer
+     - In estimation b2 flips at the end of P1; Cs moves while Ch still samples and r1 is stored wrong.
+     - serious
+     - Decision latch open only in φ1; φ2 enables retimed in φ1, φ1 enables in φ2; the sequencer records the latched bit.
+     - phase_order bench at every corner and with vdda and vddd 1.7/1.9 V both ways; estimation runs of adc_dc
+   * - 3
+     - Two unity-gain sampling events before P1 add noise
+     - Ch sampling in T and the resample in H1 took kT/C to 158 µV against 150 µV.
+     - serious
+     - T is held through φ1 of cycle 1, Ch has 8 units, the model averages 16 estimation pairs.
+     - estimation runs of adc_dc (T held); model_sndr rows, pending with the model
+   * - 4
+     - Cs falls under 1 pF
+     - An 11 µm unit gives 0.870 pF at the low-capacitance corner.
+     - moderate
+     - 12 µm unit, Cs ≥ 1.03 pF at every corner.
+     - capacitor readout bench, pending
+   * - 5
+     - The CMFB cannot recover from power-down in time
+     - Floating CMFB capacitors leave 0.14 V of common-mode error at the conversion 5 µs after en.
+     - moderate
+     - Static precharge of the outputs and both plates of every CMFB capacitor while pre is high.
+     - wake_conversion row (wake runs of adc_dc)
+   * - 6
+     - Phase margin shown only in P
+     - T has feedback factor 0.9 and the highest crossover.
+     - moderate
+     - ota_loop probes T, H and P, differential and common mode.
+     - ota_stability, cmfb_stability, mdac_phase_margin rows
+   * - 7
+     - The OTA gain target allowed more distortion than the budget
+     - 70 dB at the centre and 60 dB at ±0.35 V gave about 105 µV rms.
+     - moderate
+     - ≥ 66 dB over ±0.35 V per side at every corner.
+     - dc_linearity row; ota_dc bench
+   * - 8
+     - Bits were published before b15 was recorded
+     - bits[0] held the previous conversion's b15.
+     - moderate
+     - Bits and valid published on the rising edge that ends cycle 15.
+     - sequencer testbench in Icarus (tests/logic)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - φ1 enables race the latch that retimes them
+     - Rising-edge enables reach a latch that stays open until φ2 falls, so H could run in cycle 1 and lose the input.
+     - serious
+     - φ1 enables are launched from falling-edge registers.
+     - sequencer testbench; phase_order bench
+   * - 10
+     - Ignoring start during a conversion makes 100 kS/s unreachable
+     - A start held high gives 17 cycles a conversion; a start every 16 clocks gives 50 kS/s.
+     - serious
+     - A start on the edge that opens cycle 15 makes cycle 0 follow directly.
+     - sequencer testbench requires valid every 16 clocks with periodic start pulses
+   * - 11
+     - H disturbs the comparator input before it has decided
+     - Cs, still at the last reference, joins the output about 2 ns after the comparator fires and moves it by about 0.2 V.
+     - serious
+     - φ2 falls at least 10 ns after the comparator clock rises; Cs and Cf keep the loop closed meanwhile. Only H shortens.
+     - phase_order bench (cmp_to_phi1_ns)
+   * - 12
+     - Idle with every switch open lets the CMFB drift
+     - 1 pA over 100 ms at 85 °C moves a 0.2 pF CMFB capacitor by 0.5 V before the next start.
+     - moderate
+     - Idle is the OTA reset in both phases with the CMFB refresh running.
+     - sequencer testbench (idle enables); a conversion after drifted CMFB charge, pending
+   * - 13
+     - Comparator kickback is sampled onto Ch
+     - About 1 mV of decision-dependent kickback gives steps of about 1 LSB after decoding, costing about 2 dB of SNDR.
+     - moderate
+     - The comparator fires after the early φ2 edge has opened Ch's top-plate switch.
+     - phase_order bench (ch_to_ref_ns); comparator kickback bench
+
+Review of the changed timing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - P ends on the early φ2 edge, not on the clock edge
+     - With an early edge 1 ns after the clock and 2 ns of gap, P is 310.0 ns with no margin.
+     - moderate
+     - The early edge stays at least 3 ns after the clock edge at the fast corner; P is measured from φ2 rising to the early edge falling.
+     - phase_order bench (p_len_ns)
+   * - 15
+     - A gain fit through zero cannot remove the OTA offset
+     - Vos = 2.2 mV appears as about 6.6 LSB of DC error in one mismatch sample.
+     - moderate
+     - The decoder subtracts the decoded value of the estimation pair, which converts a shorted input.
+     - decoder test with a known input offset; adc_dc uses it
+   * - 16
+     - The loop is still closed by Cs and Cf for 10 to 30 ns after Ch has sampled
+     - Without Ch's load the crossover rises to about 50 MHz in T and 19 MHz in P.
+     - minor
+     - ota_loop adds T and P with Ch open.
+     - ota_stability and cmfb_stability rows
+   * - 17
+     - The T-held latch has no reset
+     - If the clock stops while it is set, the top plates stay on the summing node through power-down.
+     - minor
+     - The clock keeps running in power-down, so the latch clears in the next φ2. A reset from pre is listed as open.
+     - phase_order bench
+   * - 18
+     - S must be prepared in the cycle before cycle 0
+     - If cycle 0 opened on the edge that sees start, S would begin mid-cycle.
+     - minor
+     - Already handled: the edge that sees start only prepares cycle 0, which opens on the next edge.
+     - sequencer testbench
+   * - 19
+     - The force select is not retimed
+     - A force launched on a falling edge would race the decision latch.
+     - minor
+     - Already handled: force comes from a rising-edge register and is still for the whole φ1 of cycle 1.
+     - sequencer testbench; estimation runs of adc_dc

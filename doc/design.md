@@ -1,0 +1,51 @@
+# WIMBEX design
+
+WIMBEX is a fully differential cyclic ADC. One flip-around multiply-by-β stage is used fourteen times a conversion, and the host decodes the fifteen raw decisions with a radix that the macro measures on itself. This note describes the circuit as built. The datasheet gives the figures.
+
+## Conversion stage
+
+Each side holds three capacitors built from one 12 µm × 12 µm cap_mim_m3_1 unit (0.295 pF nominal).
+
+| Capacitor | Units | Role |
+|---|---|---|
+| Cs | 4 | samples the input, then goes to vrefp or vrefn in each amplify phase |
+| Cf | 5 | samples the input, then closes the loop around the OTA |
+| Ch | 8 | samples the residue at the end of each amplify phase and holds it while Cs and Cf sample it again |
+
+Cs and Cf share one top-plate node on each side, which is switched either to vcm or to the OTA summing node. Ch's bottom plate is wired to the OTA output, and its top plate goes to vcm or to the summing node. The OTA output convention is outp − outn = A (inp − inn), so the p-side capacitors sit on the OTA's inverting input.
+
+In the amplify phase (P) the residue becomes r = β v − s (β − 1)(vrefp − vrefn) with β = 1 + Cs/Cf ≈ 1.8 and s = ±1 from the last decision. The redundancy window is ±67 mV around the zero threshold.
+
+## Phases
+
+Cycle n starts on the clock's rising edge. φ1 follows clock high and φ2 clock low.
+
+| Cycle | φ1 | φ2 | Decision at the rising edge ending the cycle |
+|---|---|---|---|
+| 0 | S: Cs and Cf sample inp/inn (vcm in estimation), OTA reset | T: Cs and Cf flip around the OTA, output = v | b1, or the forced value |
+| 1 | T held, no switch on the summing node moves | P1 | b2 |
+| 2 to 14 | H: Ch closes the loop, Cs and Cf sample the residue | P2 to P14 | b3 to b15 |
+| 15 | OTA reset | OTA reset | none, bits published on the edge ending the cycle |
+
+Idle is the OTA reset in both phases with the common-mode refresh running. A start seen on the edge that opens cycle 15 makes cycle 0 follow directly, so conversions repeat every 16 clocks (100 kS/s at 1.6 MHz).
+
+The phase generator makes early and late versions of both phases:
+
+- P2E, the early φ2, falls about 1 ns after the rising clock edge. Ch's top-plate switch to vcm opens on it, so Ch samples the residue first.
+- The comparator clock rises after P2E has fallen. The comparator therefore fires while Cs and Cf still close the loop and after Ch has been isolated, so its kickback is not sampled onto Ch.
+- P2 falls at least 10 ns after the comparator clock rises, and φ1 rises a non-overlap gap later. Cs moves from the reference onto the output at the start of H only after the comparator has decided. Only H is shortened by this.
+- P1E falls shortly after the falling clock edge and P1 about 0.5 ns later, so the top plates of Cs and Cf are opened before their bottom plates (bottom-plate sampling). φ2 rises less than 2 ns after P1 falls, so P lasts at least 310 ns.
+
+The decision passes a latch that is transparent only while φ1 is high, through a force multiplexer that substitutes force_val for b1 in estimation. The latch output steers the Cs reference switches and is what the sequencer records.
+
+## Retiming of the mode enables
+
+The sequencer updates the φ2 enables on the rising edge and the φ1 enables on the falling edge. Inside the phase generator the φ2 enables pass a latch open while φ1 is high, and the φ1 enables a latch open while φ2 is high. Launching the φ1 enables from the falling edge keeps them still while φ2 closes late, about 10 ns after the rising edge. The T-held connection of the top plates to the summing node is driven from the φ1 latch output directly, so it stays closed without a glitch from the φ2 of cycle 0 into the φ1 of cycle 1.
+
+## Power-down and wake-up
+
+With en low the bias stops every current, the OTA's bias gates go to their off rails, the comparator clock is held low and every signal switch is open. The sequencer is held in reset with pre high. While pre is high, static switches hold the OTA outputs and both plates of every CMFB capacitor at vcm and at the CMFB reference. pre stays high for four clock periods after en rises, and start is ignored until it falls. A conversion started 5 µs after en rises meets the DC row.
+
+## Estimation and decoding
+
+Two conversions of a shorted input, with b1 forced to 0 and to 1, give s0 and s1. β is the root of e(β) = Σ (s0_i − s1_i) β^−i in (1.5, 2.0), found by bisection. A bracket with no sign change is an error. Each conversion decodes to x = Σ s_i β^−i, and the 10-bit code is 512 + g x rounded and clipped, with g fitted by least squares through zero on the eight DC points of the corner.

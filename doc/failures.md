@@ -1,0 +1,79 @@
+# Design failures
+
+Each entry is a circuit, bench or script that did not work as first built, with its cause and the fix.
+
+## Delay cell that aborts at the slow corner
+- Failure: the delay table run of sky130_fd_sc_hd__dlygate4sd3_1 stopped at ss with a fatal BSIM parameter check (Dsub and Pclm negative in one bin of its hvt PMOS model).
+- Cause: one bin of the kit's pfet_01v8_hvt model at the ss corner gives parameters that ngspice refuses.
+- Fix: the cell is left out of the delay table and of the phase generator; clkdlybuf4s25_1, clkdlybuf4s50_1 and dlymetal6s6s_1 are used for delays.
+
+## Estimation with identical records
+- Failure: the first decoder returned β = 1.5 when both estimation records were equal, because e(β) was zero at the bracket's lower end.
+- Cause: a zero at an end of the bracket was taken as a root.
+- Fix: the bisection requires a strict sign change across (1.5, 2.0) and raises an error otherwise.
+
+## OTA folding sources in triode at first bias
+The PMOS cascode bias diode (w=1 l=0.5) left 0.12 V on the folding sources, and the sinks fell to 7.5 µA. Longer bias diodes now give vbpc 0.43 V and 0.3 V on the sinks.
+
+## OTA loop bench operating point
+With the summing nodes held by leakage alone, the operating point fell back to a transient one. The bench now uses 1 GH inductor tees to set the DC levels and a bisection of the CMFB tee voltage until the output common mode equals vcm.
+
+## Common-mode loop not reached by an output probe
+A probe in series at the OTA output pins does not break the switched-capacitor CMFB loop, because its sense capacitors sit on the same node inside the OTA. A zero-volt source Vcmprobe between the CMFB capacitor node and the folding-source gates is now the probe point.
+
+## CMFB reference off by 35 to 50 mV
+The sink replica and the sinks fell in different model bins, so the output common mode sat at 0.85 V. The replica and the main devices are now built from identical fingers.
+
+## Output branch current spread with corner
+With the CMFB on the NMOS sinks the branch current was a difference of two larger currents and ranged from 8 to 24 µA. The sinks now take a fixed mirror of ibias and the CMFB drives the folding sources.
+
+## OTA offset inflated by m=
+The kit's mismatch term divides by sqrt(w l mult) and m= leaves mult at 1, so eight fingers with m=8 shared one draw (3.9 mV sigma). The matched devices are now eight separate instances.
+
+## CMFB charge injection from the MDAC switch
+The project's transmission gate moved the output common mode by 0.11 V every phase on the 0.26 pF sense node. The CMFB uses minimum-width lvt switch pairs of its own.
+
+## CMFB pull-up leakage at ff 85 C
+A short PMOS power-down pull-up on the CMFB sense node pulled the output common mode to 0.87 V. The node has no pull-up now; the precharge ties it to the reference.
+
+## Folding-source headroom over temperature
+The folding-source Vds rises from 0.16 V at ss -20 C to 0.30 V at ss 85 C, and the gain fell to 63.9 dB. A wider PMOS cascode (lower Vdsat) brings it to 67.2 dB at ss 85 C; a triode-stack cascode bias made the spread worse and was dropped.
+
+## Regular-vt transmission gate dead at mid-rail
+At ss -20 C and 1.7 V a regular-vt gate had 11.6 kohm at 0.9 V even at W 8. Both devices are lvt at L 0.35 and W 9 (0.92 kohm).
+
+## Comment at the end of a device line
+An inline `*` comment is not a comment in ngspice, and the last word was read as the subcircuit name. Sizing comments stand on their own line above each device.
+
+## Comparator memory through the SR latch
+The NAND SR latch driven straight from the StrongARM nodes loaded them unequally and favoured the last decision at ±1 mV. Two minimum inverters per side now buffer the latch nodes.
+
+## Comparator kickback from a narrower pair
+Halving the input pair width at the same area raised the kickback from 0.83 to 1.23 mV at ff. W 8 L 0.5 is kept.
+
+## Bias diode miswired
+The p diode's gate was on the wrong branch and the block ran 314 µA. XP2 and XN2 now share node vp.
+
+## Bias bench ringing
+Trapezoidal integration rang after the enable edge and gave a false settled ratio of 1.09. The bench uses Gear integration.
+
+## Bias start-up current
+The start-up pull-up at L 8 drew 1.4 µA at tt. L 20 gives 0.54 µA (L 30 has no model bin).
+
+## Sequencer port named force
+`force` is a reserved word in Verilog. The RTL port is force_dec and the d_cosim wrapper maps it by position.
+
+## Comparisons in ngspice control lines
+`<` and `>` are file redirections in control lines, so lets failed and stray files were written. The decks use gt and abs().
+
+## Phase-order bench step
+At a 0.5 ns step, edges were up to 0.7 ns off. The deck steps at 0.1 ns.
+
+## Comparator clock before Ch isolation
+In the first phase generator the comparator clock rose up to 0.14 ns before htv had opened. A further delay cell puts it about 0.4 ns after.
+
+## Reference select moved before the top plates opened
+In the first whole-macro runs the decision latch passed a new decision about 1.5 ns before con and the φ2 drivers had fallen, at the slow end of the RC-stretched φ2 fall. The reference switches moved while Cs and Cf still closed the loop, kicked the summing nodes by ±0.5 V, and that charge reached Ch in H: about 43 mV of residue error whenever the decision went from 1 to 0, and ±11 LSB at the DC inputs. P2 is now squared by a buffer, and the decision latch opens one delay after φ1.
+
+## Whole-macro run stopped at a clock edge
+With a 0.2 ns maximum step the first run stopped with 'timestep too small' at the edge that took start. A 2 ns maximum step lets the solver choose its own steps at the edges and the runs finish.
