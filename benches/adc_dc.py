@@ -53,6 +53,7 @@ def deck(name, volt, cal, force_val, delay_ns, vdd, vddd, header, netlist, vvp):
 
 .param vin={volt} cal={cal} force={force_val} t_en={EN_RISE_NS}n t_start={start_on}n
 .include {ROOT}/benches/fixture.spice
+.option klu
 
 * CLOCK
 Vclk clk_src 0 pulse(0 {vddd} {FIRST_EDGE_NS - 0.5}n 1n 1n {PERIOD_NS / 2 - 1}n {PERIOD_NS}n)

@@ -4,6 +4,7 @@ wimbex power-down current
 
 .param vin=0.6 cal=0 force=0 t_en=1 t_start=1000n
 .include benches/fixture.spice
+.option klu
 
 * CLOCK
 * The clock keeps running in power-down, so switching leakage paths are exercised too.

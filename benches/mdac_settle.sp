@@ -4,17 +4,17 @@ wimbex residue settling in the amplify phase
 
 * ESTIMATION CONVERSION
 * b1 forced to 0 on a shorted input, so P1 steps the residue by the full reference weight, about 0.48 V.
-.param vin=0 cal=1 force=0 t_en=400n t_start=4900n
+.param vin=0 cal=1 force=0 t_en=400n t_start=3650n
 .include benches/fixture.spice
+.option klu
 
 * CLOCK
-* Cycle 0 opens at 5.725 us. The low phase of cycle 1 (P1) is held for 3 us to give the final value.
+* Cycle 0 opens at 4.475 us. The low phase of cycle 1 (P1) is held for 3 us to give the final value.
 Vclk clk_src 0 pwl(0 0 99.5n 0 100.5n {vddd} 412.0n {vddd} 413.0n 0 724.5n 0 725.5n {vddd} 1037.0n {vddd}
 + 1038.0n 0 1349.5n 0 1350.5n {vddd} 1662.0n {vddd} 1663.0n 0 1974.5n 0 1975.5n {vddd} 2287.0n {vddd}
 + 2288.0n 0 2599.5n 0 2600.5n {vddd} 2912.0n {vddd} 2913.0n 0 3224.5n 0 3225.5n {vddd} 3537.0n {vddd}
 + 3538.0n 0 3849.5n 0 3850.5n {vddd} 4162.0n {vddd} 4163.0n 0 4474.5n 0 4475.5n {vddd} 4787.0n {vddd}
-+ 4788.0n 0 5099.5n 0 5100.5n {vddd} 5412.0n {vddd} 5413.0n 0 5724.5n 0 5725.5n {vddd} 6037.0n {vddd}
-+ 6038.0n 0 6349.5n 0 6350.5n {vddd} 6662.0n {vddd} 6663.0n 0 9662.0n 0 9663.0n {vddd})
++ 4788.0n 0 5099.5n 0 5100.5n {vddd} 5412.0n {vddd} 5413.0n 0 8412.0n 0 8413.0n {vddd})
 
 * SEQUENCER
 Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
@@ -25,16 +25,19 @@ Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
 .control
 set num_threads=1
 save v(vddd) v(xwimbex.outp) v(xwimbex.outn) v(xwimbex.c2)
-tran 0.5n 9.6u
+tran 0.5n 8.35u
 let residue = v(xwimbex.outp) - v(xwimbex.outn)
-meas tran t_amp when v(xwimbex.c2)=0.9 rise=1 td=6.6u
-meas tran final find residue at=9.55u
+meas tran t_amp when v(xwimbex.c2)=0.9 rise=1 td=5.35u
+meas tran final find residue at=8.3u
 let error = abs(residue - final)
 let tolerance = 0.0005 * abs(final)
 meas tran t_settled when error=tolerance cross=last
 let settle_ns = (t_settled - t_amp) * 1e9
 let final_v = final
-echo "settle_ns = $&settle_ns"
+* A residue near zero means the conversion never started, so no figure is printed and the row fails.
+if abs(final) gt 0.1
+  echo "settle_ns = $&settle_ns"
+end
 echo "p1_residue_v = $&final_v"
 .endc
 .end

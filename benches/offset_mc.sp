@@ -3,9 +3,10 @@ wimbex offset referred to the comparator, one mismatch sample
 .include cells/wimbex.spice
 
 * ESTIMATION CONVERSION
-* Forced b1 = 0 on a shorted input. Start is seen on the edge at 5.1 us, after the precharge.
-.param vin=0 cal=1 force=0 t_en=400n t_start=4900n
+* Forced b1 = 0 on a shorted input. Start is seen on the edge at 3.85 us, after the precharge.
+.param vin=0 cal=1 force=0 t_en=400n t_start=3650n
 .include benches/fixture.spice
+.option klu
 Vclk clk_src 0 pulse(0 {vddd} 99.5n 1n 1n 311.5n 625n)
 
 * SEQUENCER
@@ -17,8 +18,8 @@ Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
 * COMPARATOR THRESHOLD
 * A second comparator of the same sample, clocked at 50 MHz under a slow +-40 mV ramp from OTA-like sources.
 * The input at its first 1 is its threshold, resolved to about 0.2 mV.
-Vramp_p ramp_p 0 pwl(0 0.88 500n 0.88 10.5u 0.92)
-Vramp_n ramp_n 0 pwl(0 0.92 500n 0.92 10.5u 0.88)
+Vramp_p ramp_p 0 pwl(0 0.88 500n 0.88 8.6u 0.92)
+Vramp_n ramp_n 0 pwl(0 0.92 500n 0.92 8.6u 0.88)
 Rramp_p ramp_p test_p 1k
 Rramp_n ramp_n test_n 1k
 Cramp_p test_p 0 2.4p
@@ -31,14 +32,15 @@ Xqb_load qb_test 0 0 vddd vddd qb_test_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* A 2 ns step let Newton settle the decision latch in its other state between two points.
 save v(vddd) v(xwimbex.outp) v(xwimbex.outn) v(dec) v(test_p) v(test_n) v(q_test)
-tran 0.5n 10.8u
+tran 0.5n 8.9u
 
 * RESIDUE AFTER EACH AMPLIFY PHASE
-* Cycle 0 opens on the edge at 5.725 us; P_k ends on the edge opening cycle k + 1.
+* Cycle 0 opens on the edge at 4.475 us; P_k ends on the edge opening cycle k + 1.
 let step = 1
-while step le 7
-  let t_end = 5.725u + (step + 1) * 625n - 2n
+while step le 6
+  let t_end = 4.475u + (step + 1) * 625n - 2n
   meas tran out_p find v(xwimbex.outp) at=$&t_end
   meas tran out_n find v(xwimbex.outn) at=$&t_end
   meas tran used find v(dec) at=$&t_end
