@@ -5,7 +5,7 @@ BENCH ?= adc_dc
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: all sim test logic convert bench signoff tables clean
+.PHONY: all sim test logic convert bench signoff tables plots phase-order clean
 
 all: sim test
 
@@ -22,8 +22,9 @@ test: logic
 logic:
 	$(MAKE) -C tests/logic
 
-convert:
+convert: sim
 	$(SIGNOFF) sim $(CONFIG) adc_dc --corner tt
+	grep '^#' $(BUILD)/signoff/wimbex.sim.adc_dc/spec/adc_dc/tt/command.log
 
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -36,3 +37,10 @@ tables:
 
 clean:
 	rm -rf $(BUILD)
+
+# PLOTS AND LONG RUNS
+plots:
+	$(PYTHON) scripts/plot_dc.py $(BUILD)/signoff/wimbex/spec
+
+phase-order:
+	for corner in tt ss ff; do $(SIGNOFF) sim benches/long/long.toml phase_order --corner $$corner; done

@@ -17,7 +17,8 @@ Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
 
 * COMPARATOR THRESHOLD
 * A second comparator of the same sample, clocked at 50 MHz under a slow +-40 mV ramp from OTA-like sources.
-* The input at its first 1 is its threshold, resolved to about 0.2 mV.
+* The input at its first 1 after the first clock is its threshold, resolved to about 0.2 mV. The SR latch
+* settles from power-up in the first nanosecond, so earlier crossings are not decisions.
 Vramp_p ramp_p 0 pwl(0 0.88 500n 0.88 8.6u 0.92)
 Vramp_n ramp_n 0 pwl(0 0.92 500n 0.92 8.6u 0.88)
 Rramp_p ramp_p test_p 1k
@@ -50,7 +51,7 @@ while step le 6
   let step = step + 1
 end
 
-meas tran t_flip when v(q_test)=0.9 rise=1
+meas tran t_flip when v(q_test)=0.9 rise=1 td=700n
 meas tran in_p find v(test_p) at=t_flip
 meas tran in_n find v(test_n) at=t_flip
 let threshold = in_p - in_n

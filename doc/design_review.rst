@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the first build, each time by reviewers who had not worked on it and who were given only the specification and the plan. They worked cases by hand and with short scripts of the residue equation and ran no circuit. Each finding below has a failing case, a fix and the run or test that covers it. No limit of the specification was eased.
+The plan was reviewed three times before and during the first build, each time by reviewers who had not worked on it and who were given only the specification and the plan. They worked cases by hand and with short scripts of the residue equation and ran no circuit. The last two findings came from the first whole-macro simulations. Each finding below has a failing case, a fix and the run or test that covers it. No limit of the specification was eased.
 
 First review of the plan
 ------------------------
@@ -126,8 +126,8 @@ Review of the changed timing
      - P ends on the early φ2 edge, not on the clock edge
      - With an early edge 1 ns after the clock and 2 ns of gap, P is 310.0 ns with no margin.
      - moderate
-     - The early edge stays at least 3 ns after the clock edge at the fast corner; P is measured from φ2 rising to the early edge falling.
-     - phase_order bench (p_len_ns)
+     - Not changed in the first cut, because the residue settles in 222 ns at ss −20 °C, well inside the window of about 311 ns. Moving the early edge later is listed as open.
+     - mdac_settling row (mdac_settle); open item early_phi2_margin
    * - 15
      - A gain fit through zero cannot remove the OTA offset
      - Vos = 2.2 mV appears as about 6.6 LSB of DC error in one mismatch sample.
@@ -158,3 +158,23 @@ Review of the changed timing
      - minor
      - Already handled: force comes from a rising-edge register and is still for the whole φ1 of cycle 1.
      - sequencer testbench; estimation runs of adc_dc
+
+Found in the first whole-macro runs
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - The held residue jumped whenever the decision went from 1 to 0
+     - In the first tt runs the decision latch changed state while its gate was low, about 22 ns after the clock edge, when the RC-stretched φ2 edge passed its receiving inverter. The reference switches moved while Cs and Cf still closed the loop, the summing nodes were kicked by ±0.5 V, and the held residue was off by 43 to 60 mV, which gave ±11 LSB at the DC inputs. The latch held in a standalone phase-generator run at a 0.1 ns step and in the macro at 0.5 ns, but not at 1 or 2 ns, so Newton settled the latch in its other state between two coarse time points.
+     - serious (simulation)
+     - Every deck that carries a conversion steps at 0.5 ns. While the cause was still open, a buffer was added to square the stretched φ2 and the decision latch was made to open one delay cell after φ1. Both stay as timing margin.
+     - conversion_typical and dc_linearity rows (adc_dc); the residue and hold trace of one conversion at each step size, run outside CI

@@ -29,14 +29,39 @@ The design is described in doc/design.md, the review findings in doc/design_revi
 
 Every figure below comes from the schematic (no block is drawn yet), simulated by `signoff run` or `signoff sim` on the named bench. The model rows wait for the real-number model and stand in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | schematic | R1 |
+| dc_linearity | ≤ 2 LSB | 0.40 / SS_DC / FF_DC LSB | tt / ss / ff | schematic | R1, R3 |
+| wake_conversion | ≤ 2 LSB | 0.40 / SS_WAKE / FF_WAKE LSB | tt / ss / ff | schematic | R1, R3 |
+| power | ≤ 0.5 mW | 0.188 mW | tt | schematic | R1 |
+| powerdown_current | ≤ 2 µA | 0.20 µA | ff | schematic | R2 |
+| mdac_settling | ≤ 310 ns | 222 ns (−20 °C), 193 ns (85 °C) | ss | schematic | R2 |
+| mdac_phase_margin | ≥ 60° | 66.1° (−20 °C), 68.9° (85 °C) | ss | schematic | R2 |
+| ota_stability | ≥ 60° | 70.3° / 66.1° / 71.0° | tt / ss / ff | schematic | R2 |
+| cmfb_stability | ≥ 60° | 78.4° / 74.2° / 81.1° | tt / ss / ff | schematic | R2 |
+| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | schematic | R2 |
+| offset_3sigma | ±40 mV | OFFSET | tt, 30 samples | schematic | R4 |
+| model_sndr | ≥ 58.5 dB | not built | every corner | model | pending |
+| model_sndr_hot (stretch) | ≥ 60 dB | not built | 85 °C | model | pending |
+| model_agreement | ≤ 1 LSB | not built | every corner | model | pending |
+| logic_bench, logic_reset | 0 | not wired into sign-off | tt | Icarus | pending |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, 0 | not built | tt | flow | pending |
+
+The runs:
+
+- R1: `signoff sim signoff/wimbex.toml adc_dc --corner tt`, whole macro, 12 conversions, with the decks at a 0.5 ns step and the sparse solver (the committed decks add KLU, which gave the same record on the run checked). β = 1.7943.
+- R2: `signoff run signoff/wimbex.toml` in a clean clone, 2026-12-23. This run was stopped after 43 minutes because adc_dc had reached the 40-minute bench limit then set (now 90) and offset_mc read its test comparator's power-up edge as a decision (since fixed). Its other benches had finished and are quoted.
+- R3: ss and ff records of adc_dc: the two estimation runs and six DC runs from R2, and the last two DC runs and both wake-up runs from the same decks run directly with ngspice afterwards, decoded with the project's decoder.
+- R4: `signoff sim signoff/wimbex.toml offset_mc --corner tt --samples 30` after the threshold fix.
+
 
 ## Quick start
 
 On a fresh machine of the project's kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under $PDK_ROOT and the signoff command on the PATH):
 
 ```
-make sim convert     # converts the eight DC inputs at typical and prints the codes and beta
+make convert          # converts the eight DC inputs at typical and prints the codes and beta
 make test            # decoder, offset-fit and sequencer tests
 ```
 

@@ -31,9 +31,10 @@ Idle is the OTA reset in both phases with the common-mode refresh running. A sta
 
 The phase generator makes early and late versions of both phases:
 
-- P2E, the early φ2, falls about 1 ns after the rising clock edge. Ch's top-plate switch to vcm opens on it, so Ch samples the residue first.
+- P2E, the early φ2, falls within about 0.5 ns of the rising clock edge. Ch's top-plate switch to vcm opens on it, so Ch samples the residue first.
 - The comparator clock rises after P2E has fallen. The comparator therefore fires while Cs and Cf still close the loop and after Ch has been isolated, so its kickback is not sampled onto Ch.
-- P2 falls at least 10 ns after the comparator clock rises, and φ1 rises a non-overlap gap later. Cs moves from the reference onto the output at the start of H only after the comparator has decided. Only H is shortened by this.
+- P2 falls at least 10 ns after the comparator clock rises, and φ1 rises a non-overlap gap later. Cs moves from the reference onto the output at the start of H only after the comparator has decided. Only H is shortened by this. The long fall comes from a res_high_po and MIM RC behind an inverter, about 20 ns at ff and 29 ns at ss, and a buffer squares the stretched edge before any gate reads it.
+- The decision latch opens one delay cell after φ1, so the reference select moves only after the top plates have left the summing node.
 - P1E falls shortly after the falling clock edge and P1 about 0.5 ns later, so the top plates of Cs and Cf are opened before their bottom plates (bottom-plate sampling). φ2 rises less than 2 ns after P1 falls, so P lasts at least 310 ns.
 
 The decision passes a latch that is transparent only while φ1 is high, through a force multiplexer that substitutes force_val for b1 in estimation. The latch output steers the Cs reference switches and is what the sequencer records.

@@ -72,8 +72,8 @@ At a 0.5 ns step, edges were up to 0.7 ns off. The deck steps at 0.1 ns.
 ## Comparator clock before Ch isolation
 In the first phase generator the comparator clock rose up to 0.14 ns before htv had opened. A further delay cell puts it about 0.4 ns after.
 
-## Reference select moved before the top plates opened
-In the first whole-macro runs the decision latch passed a new decision about 1.5 ns before con and the φ2 drivers had fallen, at the slow end of the RC-stretched φ2 fall. The reference switches moved while Cs and Cf still closed the loop, kicked the summing nodes by ±0.5 V, and that charge reached Ch in H: about 43 mV of residue error whenever the decision went from 1 to 0, and ±11 LSB at the DC inputs. P2 is now squared by a buffer, and the decision latch opens one delay after φ1.
+## Decision latch flipped between two coarse time points
+In the first whole-macro runs the decision latch changed state while its gate was low, whenever the decision went from 1 to 0. The reference switches then moved while Cs and Cf still closed the loop, and the held residue was off by 43 to 60 mV (±11 LSB at the DC inputs). The latch held at a 0.1 ns step in a standalone phase-generator run and at 0.5 ns in the macro, so Newton had settled it in its other state across a 2 ns step. The conversion decks now step at 0.5 ns. A squaring buffer on the stretched φ2 and a delayed decision-latch gate, added while the cause was open, stay as margin.
 
 ## Whole-macro run stopped at a clock edge
-With a 0.2 ns maximum step the first run stopped with 'timestep too small' at the edge that took start. A 2 ns maximum step lets the solver choose its own steps at the edges and the runs finish.
+With a 0.2 ns maximum step the first run stopped with 'timestep too small' at the clock edge that took start. The conversion decks now step at 0.5 ns with the KLU solver, which finishes and keeps the decision latch in place.

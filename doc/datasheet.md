@@ -1,0 +1,48 @@
+# WIMBEX datasheet
+
+WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts ±0.6 V around 0.9 V at 100 kS/s from a 1.6 MHz clock. Every figure here comes from ngspice on the schematic with estimated wire loads and MIM bottom-plate parasitics, because no block is drawn yet. Each figure names the bench and the run that made it.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdda, vddd, vss | supply | 1.7 to 1.9 V each, independently | analog supply, digital supply, ground |
+| inp, inn | input | 0.9 V ± 0.3 V | differential input, driven through 1 kΩ per side |
+| vrefp, vrefn, vcm | input | 1.2, 0.6, 0.9 V | references, each with 100 nF at the pin |
+| clk | input | vddd | 1.6 MHz conversion clock |
+| en | input | vddd | low is power-down |
+| rst_n | input | vddd | asynchronous reset of the sequencer to idle |
+| start | input | vddd | sampled on the rising clock edge; accepted when idle or on the edge that opens cycle 15 |
+| cal, force_val | input | vddd | estimation conversion of the shorted input, with b1 forced to force_val |
+| bits[14:0] | output | vddd | raw decisions, bits[14] = b1, published with valid |
+| valid | output | vddd | high for one clock period on the edge that ends cycle 15 |
+
+## Conversion
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+MACRO_TABLE
+
+## Blocks
+
+| Block | Figure | Value | Bench and run |
+|---|---|---|---|
+| OTA | lowest open-loop gain over ±0.35 V per side | 70.7 dB (tt), 68.7 dB (ss), 67.2 dB (ss 85 °C), 70.3 dB (ff) | ota_dc, signoff sim on a development configuration |
+| OTA | supply current | 83.4 µA (tt), 61.8 µA (ss), 114 µA (ff) | ota_dc, same run |
+| OTA | input offset σ, 30 samples | 1.54 mV (tt), 1.59 mV (ss) | ota_offset, signoff sim --samples 30 |
+| OTA | lowest phase margin, differential and common mode, T, H, P and both Ch-open networks | 66° (T with Ch open, ss) | ota_loop, signoff sim at tt, ss, ff and ss 85 °C |
+| Comparator | decision at 1 mV | 0.46 ns (tt), 0.65 ns (ss), 0.37 ns (ff) | comparator, signoff sim on a development configuration |
+| Comparator | differential kickback at the OTA output | 0.58 mV (tt), 0.40 mV (ss), 0.83 mV (ff) | comparator, same run |
+| Comparator | input offset σ, 30 samples | 3.18 mV (tt), 3.16 mV (ss), 3.24 mV (ff) | comparator_offset, signoff sim --samples 30 |
+| Switch | on-resistance at 0.9 V | 444 Ω (tt), 923 Ω (ss), 342 Ω (ff) | tgate_ron, signoff sim on a development configuration |
+| Bias | output current | 10.2 µA (tt), 7.75 µA (ss), 13.7 µA (ff) | bias_start, same configuration |
+| Bias | block current | 15.7 µA (tt), 12.0 µA (ss), 21.2 µA (ff) | bias_start, same run |
+| Phase generator | comparator clock to φ1 | 24.0 ns (tt), 29.4 ns (ss), 19.8 ns (ff) | phase_order, first phase generator cut, before φ2 was squared |
+| Phase generator | gap before φ2 | 0.61 ns (tt), 0.97 ns (ss), 0.52 ns (ff) | phase_order, same run |
+| Phase generator | size | 84 cells, 626 transistors, one res_high_po and one MIM capacitor | cells/phasegen.spice, before the two cells added for the squared φ2 |
+
+The phase-order figures were taken before the φ2 squaring buffer and the decision-latch delay were added, and phase_order has not been rerun since.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so no noise figure is given yet. The noise estimate from .noise belongs to the real-number model, which is not built.
