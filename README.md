@@ -32,8 +32,8 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | schematic | R1 |
-| dc_linearity | ≤ 2 LSB | 0.40 / SS_DC / FF_DC LSB | tt / ss / ff | schematic | R1, R3 |
-| wake_conversion | ≤ 2 LSB | 0.40 / SS_WAKE / FF_WAKE LSB | tt / ss / ff | schematic | R1, R3 |
+| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 2.33 LSB (ff missed, pending) | tt / ss / ff | schematic | R1, R3 |
+| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 2.40 LSB (ff missed, pending) | tt / ss / ff | schematic | R1, R3 |
 | power | ≤ 0.5 mW | 0.188 mW | tt | schematic | R1 |
 | powerdown_current | ≤ 2 µA | 0.20 µA | ff | schematic | R2 |
 | mdac_settling | ≤ 310 ns | 222 ns (−20 °C), 193 ns (85 °C) | ss | schematic | R2 |
@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 | ota_stability | ≥ 60° | 70.3° / 66.1° / 71.0° | tt / ss / ff | schematic | R2 |
 | cmfb_stability | ≥ 60° | 78.4° / 74.2° / 81.1° | tt / ss / ff | schematic | R2 |
 | bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | schematic | R2 |
-| offset_3sigma | ±40 mV | OFFSET | tt, 30 samples | schematic | R4 |
+| offset_3sigma | ±40 mV | −5.4 to +4.1 mV in the first 4 of 30 samples, σ 3.9 mV | tt | schematic | R4 |
 | model_sndr | ≥ 58.5 dB | not built | every corner | model | pending |
 | model_sndr_hot (stretch) | ≥ 60 dB | not built | 85 °C | model | pending |
 | model_agreement | ≤ 1 LSB | not built | every corner | model | pending |
@@ -51,9 +51,9 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 The runs:
 
 - R1: `signoff sim signoff/wimbex.toml adc_dc --corner tt`, whole macro, 12 conversions, with the decks at a 0.5 ns step and the sparse solver (the committed decks add KLU, which gave the same record on the run checked). β = 1.7943.
-- R2: `signoff run signoff/wimbex.toml` in a clean clone, 2026-12-23. This run was stopped after 43 minutes because adc_dc had reached the 40-minute bench limit then set (now 90) and offset_mc read its test comparator's power-up edge as a decision (since fixed). Its other benches had finished and are quoted.
+- R2: `signoff run signoff/wimbex.toml` from `.ci/run` in a clean clone, 2026-12-23. adc_dc reached the 40-minute bench limit then set (now 90) before its last batch, and offset_mc read its test comparator's power-up edge as a decision (since fixed), so the run was stopped after 43 minutes with no verdict. Its other benches had finished and are quoted.
 - R3: ss and ff records of adc_dc: the two estimation runs and six DC runs from R2, and the last two DC runs and both wake-up runs from the same decks run directly with ngspice afterwards, decoded with the project's decoder.
-- R4: `signoff sim signoff/wimbex.toml offset_mc --corner tt --samples 30` after the threshold fix.
+- R4: `signoff sim signoff/wimbex.toml offset_mc --corner tt --samples 30` after the threshold fix. Four samples had finished when these figures were written. The 30-sample 3σ figure comes from the sign-off run in CI.
 
 
 ## Quick start
@@ -87,4 +87,14 @@ The corners are tt (1.8 V, 27 °C), ss (1.7 V, −20 °C, high resistance and ca
 
 ## CPU time
 
-CPU_TABLE
+CPU time was read from the runs above on this 8-core machine. Runs that shared the machine with others took longer in wall time, so the CPU figures below are the ones to plan with.
+
+| Bench | One corner | Basis |
+|---|---|---|
+| adc_dc | about 70 to 100 CPU-minutes (12 conversions of 6 to 8 minutes each) | R1: 98 CPU-minutes with eight runs sharing the machine; one DC run alone took 366 s with KLU and 494 s without |
+| offset_mc | about 5 to 8 CPU-minutes a sample, 30 samples at tt | R4 |
+| mdac_settle | about 5 CPU-minutes at each temperature | R2 |
+| ota_loop, bias_start, adc_pd | about 1 to 2 CPU-minutes each | R2 |
+| make test | under 10 s | pytest and the Icarus benches |
+
+The whole CI run was started once on a clean clone (R2) and stopped after 43 minutes, before it had finished. Its benches need about 400 CPU-minutes in all (three corners of adc_dc, 30 samples of offset_mc, the rest), so the whole run is expected to take 60 to 80 minutes on 8 cores. That misses the 30-minute aim and the 60-minute target. The next step is to cut the transistor count of the phase generator, which sets the time step of every whole-macro run.
