@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 | ota_stability | ≥ 60° | 70.3° / 66.1° / 71.0° | tt / ss / ff | schematic | R2 |
 | cmfb_stability | ≥ 60° | 78.4° / 74.2° / 81.1° | tt / ss / ff | schematic | R2 |
 | bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | schematic | R2 |
-| offset_3sigma | ±40 mV | −5.4 to +4.1 mV in the first 4 of 30 samples, σ 3.9 mV | tt | schematic | R4 |
+| offset_3sigma | ±40 mV | first 8 of 30 samples: −11.6 to +4.1 mV, mean −5.1 mV, σ 5.2 mV, mean − 3σ = −20.6 mV | tt | schematic | R4 |
 | model_sndr | ≥ 58.5 dB | not built | every corner | model | pending |
 | model_sndr_hot (stretch) | ≥ 60 dB | not built | 85 °C | model | pending |
 | model_agreement | ≤ 1 LSB | not built | every corner | model | pending |
@@ -53,7 +53,7 @@ The runs:
 - R1: `signoff sim signoff/wimbex.toml adc_dc --corner tt`, whole macro, 12 conversions, with the decks at a 0.5 ns step and the sparse solver (the committed decks add KLU, which gave the same record on the run checked). β = 1.7943.
 - R2: `signoff run signoff/wimbex.toml` from `.ci/run` in a clean clone, 2026-12-23. adc_dc reached the 40-minute bench limit then set (now 90) before its last batch, and offset_mc read its test comparator's power-up edge as a decision (since fixed), so the run was stopped after 43 minutes with no verdict. Its other benches had finished and are quoted.
 - R3: ss and ff records of adc_dc: the two estimation runs and six DC runs from R2, and the last two DC runs and both wake-up runs from the same decks run directly with ngspice afterwards, decoded with the project's decoder.
-- R4: `signoff sim signoff/wimbex.toml offset_mc --corner tt --samples 30` after the threshold fix. Four samples had finished when these figures were written. The 30-sample 3σ figure comes from the sign-off run in CI.
+- R4: `signoff sim signoff/wimbex.toml offset_mc --corner tt --samples 30` after the threshold fix. Eight samples had finished when these figures were written. The 30-sample 3σ figure comes from the sign-off run in CI.
 
 
 ## Quick start
