@@ -92,9 +92,9 @@ CPU time was read from the runs above on this 8-core machine. Runs that shared t
 | Bench | One corner | Basis |
 |---|---|---|
 | adc_dc | about 70 to 100 CPU-minutes (12 conversions of 6 to 8 minutes each) | R1: 98 CPU-minutes with eight runs sharing the machine; one DC run alone took 366 s with KLU and 494 s without |
-| offset_mc | about 5 to 8 CPU-minutes a sample, 30 samples at tt | R4 |
-| mdac_settle | about 5 CPU-minutes at each temperature | R2 |
-| ota_loop, bias_start, adc_pd | about 1 to 2 CPU-minutes each | R2 |
+| offset_mc | about 5 to 8 CPU-minutes a sample (estimate), 30 samples at tt | not measured alone: in R4 each sample took about 23 minutes of wall time while 20 runs shared 8 cores; the deck is about as long as one DC run of adc_dc |
+| mdac_settle | about 5 CPU-minutes at each temperature (estimate) | not measured alone; same deck length and step as offset_mc |
+| ota_loop, bias_start, adc_pd | 1 to 2 minutes each | adc_pd: 76 s at ff with `signoff sim` alone; the others finished early in R2 and were not timed |
 | make test | under 10 s | pytest and the Icarus benches |
 
 The whole CI run was started once on a clean clone (R2) and stopped after 43 minutes, before it had finished. Its benches need about 400 CPU-minutes in all (three corners of adc_dc, 30 samples of offset_mc, the rest), so the whole run is expected to take 60 to 80 minutes on 8 cores. That misses the 30-minute aim and the 60-minute target. The next step is to cut the transistor count of the phase generator, which sets the time step of every whole-macro run.
