@@ -43,4 +43,4 @@ plots:
 	$(PYTHON) scripts/plot_dc.py $(BUILD)/signoff/wimbex/spec
 
 phase-order:
-	for corner in tt ss ff; do $(SIGNOFF) sim benches/long/long.toml phase_order --corner $$corner; done
+	for corner in tt ss ff a17_d19 a19_d17; do $(SIGNOFF) sim benches/long/long.toml phase_order --corner $$corner --out build/long_$$corner; done

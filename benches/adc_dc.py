@@ -15,7 +15,8 @@ DC_INPUTS_V = [-0.57, -0.41, -0.25, -0.09, 0.07, 0.23, 0.39, 0.55]
 WAKE_INPUTS_V = [-0.57, 0.55]
 PERIOD_NS = 625.0
 FIRST_EDGE_NS = 100.0
-EN_RISE_NS = FIRST_EDGE_NS + 300.0
+# en rises 40 ns before a clock edge, so the wake-up runs open cycle 0 5.04 us after en (5 us is eight periods).
+EN_RISE_NS = FIRST_EDGE_NS - 40.0
 SETTLED_START_NS = 6000.0
 WAKE_START_NS = 5000.0
 VCM = 0.9
@@ -53,7 +54,8 @@ def deck(name, volt, cal, force_val, delay_ns, vdd, vddd, header, netlist, vvp):
 
 .param vin={volt} cal={cal} force={force_val} t_en={EN_RISE_NS}n t_start={start_on}n
 .include {ROOT}/benches/fixture.spice
-.option klu
+* Switched-capacitor charge on floating nodes needs a tighter relative tolerance than the default 1e-3.
+.option klu reltol=1e-4
 
 * CLOCK
 Vclk clk_src 0 pulse(0 {vddd} {FIRST_EDGE_NS - 0.5}n 1n 1n {PERIOD_NS / 2 - 1}n {PERIOD_NS}n)
@@ -62,9 +64,9 @@ Vclk clk_src 0 pulse(0 {vddd} {FIRST_EDGE_NS - 0.5}n 1n 1n {PERIOD_NS / 2 - 1}n 
 
 .control
 set num_threads=1
-* A 2 ns step let Newton settle the decision latch in its other state between two points.
+* A 5 ns step let Newton settle the decision latch in its other state between two points; 1 ns holds it.
 save i(Vdda) i(Vddd) v(valid) {" ".join(f"v(b{index})" for index in range(15))}
-tran 0.5n {stop}n
+tran 1n {stop}n
 meas tran ia avg i(Vdda) from={edge(opening)}n to={edge(publish)}n
 meas tran id avg i(Vddd) from={edge(opening)}n to={edge(publish)}n
 meas tran valid find v(valid) at={stop - 20}n

@@ -6,7 +6,8 @@ wimbex residue settling in the amplify phase
 * b1 forced to 0 on a shorted input, so P1 steps the residue by the full reference weight, about 0.48 V.
 .param vin=0 cal=1 force=0 t_en=400n t_start=3650n
 .include benches/fixture.spice
-.option klu
+* Switched-capacitor charge on floating nodes needs a tighter relative tolerance than the default 1e-3.
+.option klu reltol=1e-4
 
 * CLOCK
 * Cycle 0 opens at 4.475 us. The low phase of cycle 1 (P1) is held for 3 us to give the final value.

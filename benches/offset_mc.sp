@@ -6,7 +6,8 @@ wimbex offset referred to the comparator, one mismatch sample
 * Forced b1 = 0 on a shorted input. Start is seen on the edge at 3.85 us, after the precharge.
 .param vin=0 cal=1 force=0 t_en=400n t_start=3650n
 .include benches/fixture.spice
-.option klu
+* Switched-capacitor charge on floating nodes needs a tighter relative tolerance than the default 1e-3.
+.option klu reltol=1e-4
 Vclk clk_src 0 pulse(0 {vddd} 99.5n 1n 1n 311.5n 625n)
 
 * SEQUENCER
@@ -16,26 +17,29 @@ Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/wimbex_seq_cosim.vvp"] delay=0.1n
 
 * COMPARATOR THRESHOLD
-* A second comparator of the same sample, clocked at 50 MHz under a slow +-40 mV ramp from OTA-like sources.
-* The input at its first 1 after the first clock is its threshold, resolved to about 0.2 mV. The SR latch
-* settles from power-up in the first nanosecond, so earlier crossings are not decisions.
-Vramp_p ramp_p 0 pwl(0 0.88 500n 0.88 8.6u 0.92)
-Vramp_n ramp_n 0 pwl(0 0.92 500n 0.92 8.6u 0.88)
+* A second comparator of the same sample, clocked at 40 MHz under a slow +-30 mV ramp from OTA-like sources,
+* while the macro is still waking up. 120 decisions resolve the threshold to 0.5 mV. The input at its first 1
+* after the first clock is its threshold; the SR latch settles from power-up in the first nanosecond, so earlier
+* crossings are not decisions. The test clock is gated off after the ramp so that it adds no time points to the
+* conversion.
+Vramp_p ramp_p 0 pwl(0 0.87 300n 0.87 3.3u 0.93)
+Vramp_n ramp_n 0 pwl(0 0.93 300n 0.93 3.3u 0.87)
 Rramp_p ramp_p test_p 1k
 Rramp_n ramp_n test_n 1k
 Cramp_p test_p 0 2.4p
 Cramp_n test_n 0 2.4p
-Vck_test ck_src 0 pulse(0 {vddd} 600n 1n 1n 9n 20n)
-Xck_test ck_src 0 0 vddd vddd ck_test sky130_fd_sc_hd__buf_4
+Vck_test ck_src 0 pulse(0 {vddd} 300n 1n 1n 11.5n 25n)
+Vck_gate ck_gate 0 pwl(0 {vddd} 3.31u {vddd} 3.311u 0)
+Xck_test ck_src ck_gate 0 0 vddd vddd ck_test sky130_fd_sc_hd__and2_4
 Xcmp_test test_p test_n ck_test q_test qb_test vdda 0 comparator
 Xq_load q_test 0 0 vddd vddd q_test_b sky130_fd_sc_hd__inv_1
 Xqb_load qb_test 0 0 vddd vddd qb_test_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* A 2 ns step let Newton settle the decision latch in its other state between two points.
+* A 5 ns step let Newton settle the decision latch in its other state between two points; 1 ns holds it.
 save v(vddd) v(xwimbex.outp) v(xwimbex.outn) v(dec) v(test_p) v(test_n) v(q_test)
-tran 0.5n 8.9u
+tran 1n 8.9u
 
 * RESIDUE AFTER EACH AMPLIFY PHASE
 * Cycle 0 opens on the edge at 4.475 us; P_k ends on the edge opening cycle k + 1.
@@ -51,7 +55,7 @@ while step le 6
   let step = step + 1
 end
 
-meas tran t_flip when v(q_test)=0.9 rise=1 td=700n
+meas tran t_flip when v(q_test)=0.9 rise=1 td=320n
 meas tran in_p find v(test_p) at=t_flip
 meas tran in_n find v(test_n) at=t_flip
 let threshold = in_p - in_n

@@ -1,4 +1,4 @@
-.subckt phasegen clk e1_smp e1_cal e1_thd e1_hld e1_rst e2_trk e2_amp e2_rst force fval pre cmp_q dec cmp_clk
+.subckt phasegen clk en e1_smp e1_cal e1_thd e1_hld e1_rst e2_trk e2_amp e2_rst force fval pre cmp_q dec cmp_clk
 + smp smp_b scm scm_b stv stv_b con con_b cso cso_b cfo cfo_b rp rp_b rn rn_b htv htv_b hts hts_b ors ors_b
 + c1 c1_b c2 c2_b pre_a pre_ab vddd vss
 
@@ -15,6 +15,9 @@ Xin_rst2 e2_rst vss vss vddd vddd in_rst2 sky130_fd_sc_hd__buf_1
 Xin_force force vss vss vddd vddd in_force sky130_fd_sc_hd__buf_1
 Xin_fval fval vss vss vddd vddd in_fval sky130_fd_sc_hd__buf_1
 Xin_pre pre vss vss vddd vddd in_pre sky130_fd_sc_hd__buf_1
+* power-down reset of every latch, from the en pin itself so that it holds without a clock or a sequencer;
+* buf_2 for the nine RESET_B loads (about 20 fF)
+Xin_en en vss vss vddd vddd reset_n sky130_fd_sc_hd__buf_2
 * clock input, clkbuf_2, drives two gates and the inverter
 Xin_clk clk vss vss vddd vddd clk_buf sky130_fd_sc_hd__clkbuf_2
 * clock complement, inv_1 at 10f: 0.06/0.11 ns (tt)
@@ -51,15 +54,17 @@ Xp2_or p2e p2e_slow vss vss vddd vddd p2_raw sky130_fd_sc_hd__or2_1
 Xp2_square p2_raw vss vss vddd vddd p2 sky130_fd_sc_hd__buf_2
 
 * ENABLE LATCHES
+* dlrtp_1: cleared while en is low, so that power-down opens every signal switch even with the clock stopped and
+* the operating point at power-up has no path from the reference pins through the MDAC switches.
 * The phi1 enables open on the late copy of p2, so that l1_thd falls only after p2 has taken over con.
-Xl1_smp in_smp p2_late vss vss vddd vddd l1_smp sky130_fd_sc_hd__dlxtp_1
-Xl1_cal in_cal p2_late vss vss vddd vddd l1_cal sky130_fd_sc_hd__dlxtp_1
-Xl1_thd in_thd p2_late vss vss vddd vddd l1_thd sky130_fd_sc_hd__dlxtp_1
-Xl1_hld in_hld p2_late vss vss vddd vddd l1_hld sky130_fd_sc_hd__dlxtp_1
-Xl1_rst in_rst1 p2_late vss vss vddd vddd l1_rst sky130_fd_sc_hd__dlxtp_1
-Xl2_trk in_trk p1 vss vss vddd vddd l2_trk sky130_fd_sc_hd__dlxtp_1
-Xl2_amp in_amp p1 vss vss vddd vddd l2_amp sky130_fd_sc_hd__dlxtp_1
-Xl2_rst in_rst2 p1 vss vss vddd vddd l2_rst sky130_fd_sc_hd__dlxtp_1
+Xl1_smp in_smp p2_late reset_n vss vss vddd vddd l1_smp sky130_fd_sc_hd__dlrtp_1
+Xl1_cal in_cal p2_late reset_n vss vss vddd vddd l1_cal sky130_fd_sc_hd__dlrtp_1
+Xl1_thd in_thd p2_late reset_n vss vss vddd vddd l1_thd sky130_fd_sc_hd__dlrtp_1
+Xl1_hld in_hld p2_late reset_n vss vss vddd vddd l1_hld sky130_fd_sc_hd__dlrtp_1
+Xl1_rst in_rst1 p2_late reset_n vss vss vddd vddd l1_rst sky130_fd_sc_hd__dlrtp_1
+Xl2_trk in_trk p1 reset_n vss vss vddd vddd l2_trk sky130_fd_sc_hd__dlrtp_1
+Xl2_amp in_amp p1 reset_n vss vss vddd vddd l2_amp sky130_fd_sc_hd__dlrtp_1
+Xl2_rst in_rst2 p1 reset_n vss vss vddd vddd l2_rst sky130_fd_sc_hd__dlrtp_1
 
 * DECISION
 Xselect cmp_q in_fval in_force vss vss vddd vddd selected sky130_fd_sc_hd__mux2_1
@@ -67,7 +72,7 @@ Xselect cmp_q in_fval in_force vss vss vddd vddd selected sky130_fd_sc_hd__mux2_
 * have fallen.
 * latch gate delay, clkdlybuf4s50_1 at 10f: 0.45/0.39 ns (tt)
 Xp1_decision p1 vss vss vddd vddd p1_decision sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdecision selected p1_decision vss vss vddd vddd decision sky130_fd_sc_hd__dlxtp_1
+Xdecision selected p1_decision reset_n vss vss vddd vddd decision sky130_fd_sc_hd__dlrtp_1
 * bridge drive, buf_1
 Xdec decision vss vss vddd vddd dec sky130_fd_sc_hd__buf_1
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the first build, each time by reviewers who had not worked on it and who were given only the specification and the plan. They worked cases by hand and with short scripts of the residue equation and ran no circuit. The last two findings came from the first whole-macro simulations. Each finding below has a failing case, a fix and the run or test that covers it. No limit of the specification was eased.
+The plan was reviewed three times before and during the first build, each time by reviewers who had not worked on it and who were given only the specification and the plan. They worked cases by hand and with short scripts of the residue equation and ran no circuit. The findings numbered 20 and on came from whole-macro simulations. Each finding below has a failing case, a fix and the run or test that covers it. No limit of the specification was eased.
 
 First review of the plan
 ------------------------
@@ -144,8 +144,8 @@ Review of the changed timing
      - The T-held latch has no reset
      - If the clock stops while it is set, the top plates stay on the summing node through power-down.
      - minor
-     - The clock keeps running in power-down, so the latch clears in the next φ2. A reset from pre is listed as open.
-     - phase_order bench
+     - Every latch of the phase generator is now cleared from the en pin (finding 21), so power-down opens the top plates with or without a clock.
+     - adc_pd; the operating point of the adc_dc deck with en low, run outside CI
    * - 18
      - S must be prepared in the cycle before cycle 0
      - If cycle 0 opened on the edge that sees start, S would begin mid-cycle.
@@ -178,3 +178,15 @@ Found in the first whole-macro runs
      - serious (simulation)
      - Every deck that carries a conversion steps at 0.5 ns. While the cause was still open, a buffer was added to square the stretched φ2 and the decision latch was made to open one delay cell after φ1. Both stay as timing margin.
      - conversion_typical and dc_linearity rows (adc_dc); the residue and hold trace of one conversion at each step size, run outside CI
+   * - 21
+     - The phase generator's latches had no reset
+     - The clean-clone CI run gave 2.67 LSB at tt. In the power-up operating point the latches took arbitrary states, and rn, cso and ors closed together, drawing 0.28 mA from vrefn into vcm. The 50 Ω and 100 nF at the reference pins recovered with a 5 µs time constant, so the reference difference grew from 595.6 mV in P1 to 599.1 mV in P14, the first step's reference weight was 0.6 % low against the later steps', and the estimation gave β 1.7927 against the stage's own 1.7985. The same slip at the fast corner had compressed the codes at both ends of the range by about 2 LSB. On a chip, a clock stopped in power-down would have left such a path on.
+     - serious
+     - Every latch of the phase generator is a sky130_fd_sc_hd__dlrtp_1 cleared from the en pin, so power-down opens every switch without a clock and the power-up operating point draws 1 pA from the references. This also closes finding 17.
+     - conversion_typical, dc_linearity and wake_conversion rows (adc_dc) at every corner; the operating point of the adc_dc deck with en low, run outside CI
+   * - 22
+     - Residues depended on the simulator's time step
+     - At the default relative tolerance the same DC conversion gave three records at 0.5, 1 and 2 ns, and the 1 ns trace broke the stage map by up to 60 mV.
+     - serious (simulation)
+     - The conversion decks run with reltol=1e-4 at a 1 ns step. At 1 and 2 ns they give the 0.5 ns record with the residue map fitted to under 1 mV; at 5 ns the decision latch still flips.
+     - the residue fit of one DC conversion at 0.5, 1, 2 and 5 ns, run outside CI (doc/failures.md)

@@ -44,11 +44,14 @@ At tt the eight DC inputs −0.57 to +0.55 V give the codes 26, 162, 299, 435, 5
 | Switch | on-resistance at 0.9 V | 444 Ω (tt), 923 Ω (ss), 342 Ω (ff) | tgate_ron, signoff sim on a development configuration |
 | Bias | output current | 10.2 µA (tt), 7.75 µA (ss), 13.7 µA (ff) | bias_start, same configuration |
 | Bias | block current | 15.7 µA (tt), 12.0 µA (ss), 21.2 µA (ff) | bias_start, same run |
-| Phase generator | comparator clock to φ1 | 24.0 ns (tt), 29.4 ns (ss), 19.8 ns (ff) | phase_order, first phase generator cut, before φ2 was squared |
-| Phase generator | gap before φ2 | 0.61 ns (tt), 0.97 ns (ss), 0.52 ns (ff) | phase_order, same run |
-| Phase generator | size | 84 cells, 626 transistors, one res_high_po and one MIM capacitor | cells/phasegen.spice, before the two cells added for the squared φ2 |
+| Phase generator | Ch's early edge to the first move of the reference select | 23.5 ns (tt), 28.6 ns (ss), 19.4 ns (ff), 23.1 ns (vdda 1.7 V, vddd 1.9 V), 23.9 ns (vdda 1.9 V, vddd 1.7 V) | phase_order, R7 |
+| Phase generator | Ch's top-plate switch open to the comparator clock | 0.41 to 0.44 ns (tt), 0.56 to 0.65 ns (ss), 0.34 to 0.36 ns (ff), 0.36 to 0.38 ns (vdda 1.7 V, vddd 1.9 V), 0.47 to 0.52 ns (vdda 1.9 V, vddd 1.7 V) | phase_order, R7 |
+| Phase generator | comparator clock to φ1 | 24.0 ns (tt), 29.4 ns (ss), 19.8 ns (ff), 23.6 and 24.5 ns (split supplies) | phase_order, R7 |
+| Phase generator | gap before φ2 | 0.58 ns (tt), 0.93 ns (ss), 0.48 ns (ff), 0.53 and 0.67 ns (split supplies) | phase_order, R7 |
+| Phase generator | break before make, shortest | 0.24 ns (tt), 0.35 ns (ss), 0.23 ns (ff), 0.19 and 0.31 ns (split supplies) | phase_order, R7 |
+| Phase generator | size | 87 cells: 8 enable latches and the decision latch as resettable latches (dlrtp_1), one res_high_po and one MIM capacitor | cells/phasegen.spice |
 
-The phase-order figures were taken before the φ2 squaring buffer and the decision-latch delay were added, and phase_order has not been rerun since.
+R7 is `make phase-order`: phase_order of benches/long/long.toml at tt, ss and ff and at tt with vdda and vddd at opposite ends of their range, both ways, on the phase generator with the latch reset from en.
 
 ## Noise
 

@@ -77,3 +77,13 @@ In the first whole-macro runs the decision latch changed state while its gate wa
 
 ## Whole-macro run stopped at a clock edge
 With a 0.2 ns maximum step the first run stopped with 'timestep too small' at the clock edge that took start. The conversion decks now step at 0.5 ns with the KLU solver, which finishes and keeps the decision latch in place.
+
+## First residue step against a sagging reference
+- Failure: a clean clone's CI run gave 2.67 LSB at tt on the DC row (code 984 for the +0.55 V input against 981.3). The same decks gave the same record when run again, so the run was deterministic.
+- Cause: the phase generator's latches had no reset. In the power-up operating point they took arbitrary states, and one of them closed rn, cso and ors together, a path from vrefn through Cs's bottom plate and the OTA reset switch to vcm that drew 0.28 mA from the reference pins. The 50 ohm and 100 nF at each pin then recovered with a 5 us time constant, so the reference difference grew from 595.6 mV in P1 to 599.1 mV in P14. The first step's reference weight was 0.6 % below that of the later steps, and the estimation, which assumes one weight, gave beta 1.7927 against the stage's 1.7985 fitted from its own residues.
+- Fix: every latch of the phase generator is a sky130_fd_sc_hd__dlrtp_1 cleared from the en pin, so power-down opens every signal switch without a clock and the operating point draws 1 pA from the references. The same tt decks then gave 0.40 LSB with beta 1.7943.
+
+## Residues that depended on the time step
+- Failure: one DC conversion gave three different records at a 0.5, 1 and 2 ns maximum step, and a fit of the residue map r_k = beta r_(k-1) - s_k R + c to the 1 ns trace left errors of 60 mV.
+- Cause: at the default relative tolerance of 1e-3, Newton stopped while the floating summing nodes still carried charge errors of the order of a millivolt, and at steps of 1 ns and more the decision latch settled in its other state while its gate was low.
+- Fix: the conversion decks run with reltol=1e-4 at a 1 ns maximum step. At 1 and 2 ns they then give the record of the 0.5 ns run and a fit residue under 1 mV; at 5 ns the latch still flips, so 1 ns leaves a factor of five.
