@@ -190,3 +190,37 @@ Found in the first whole-macro runs
      - serious (simulation)
      - The conversion decks run with reltol=1e-4 at a 1 ns step. At 1 and 2 ns they give the 0.5 ns record with the residue map fitted to under 1 mV; at 5 ns the decision latch still flips.
      - the residue fit of one DC conversion at 0.5, 1, 2 and 5 ns, run outside CI (doc/failures.md)
+
+Review of the latch reset
+-------------------------
+
+The change of finding 21 was read against the specification and the plan in a separate review pass, given only those and a description of the change, by hand analysis with no simulation. It found no way to break the wake-up row, the estimation conversion, en rising or falling at any point of the clock period, split supplies or idle. Its three findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - rst_n does not reach the latches
+     - With en high, rst_n low and the clock stopped, the latches keep their last state, so rn, cso and ors can stay closed and load the reference pins as in finding 21. With the clock running they clear within one period. Every bench starts with en low, where the reset holds.
+     - moderate
+     - Drive RESET_B from en and rst_n together. Not done yet, listed as open.
+     - open item rst_n_latch_reset
+   * - 24
+     - A short en pulse in mid-conversion
+     - A 2 ns pulse clears the latches at once. If the sequencer released its reset only through its flops it would miss the pulse and finish the conversion with valid.
+     - minor
+     - Already handled: en low resets the sequencer asynchronously, so the conversion is dropped and no valid follows.
+     - sequencer testbench (a 2 ns en pulse in cycle 5)
+   * - 25
+     - The CMFB switches still follow the clock in power-down
+     - c1 and c2 are not reset. They move charge only between nodes that the precharge switches already hold, so no DC path results, but power-down was simulated with the clock running only.
+     - minor
+     - Kept. Power-down with the clock stopped high and stopped low is listed as open.
+     - adc_pd (clock running); open item powerdown_clock_stopped

@@ -35,10 +35,14 @@ def main():
     if not logs:
         raise SystemExit(f"no adc_dc logs under {args.build}")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for path in logs:
+    # Corners can give the same codes, so each gets its own marker size and style to stay visible.
+    styles = [("o", 11, "none", "-"), ("s", 7, "none", "--"), ("x", 6, None, ":")]
+    for index, path in enumerate(logs):
         corner = os.path.basename(os.path.dirname(path))
         points = read(path)
-        axes.plot([volt for volt, _ in points], [error for _, error in points], marker="o", label=corner)
+        marker, size, face, line = styles[index % len(styles)]
+        axes.plot([volt for volt, _ in points], [error for _, error in points], marker=marker, markersize=size,
+                  markerfacecolor=face, linestyle=line, label=corner)
     axes.axhspan(-2, 2, color="0.9", zorder=0)
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("code error after gain fit (LSB)")

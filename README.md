@@ -27,35 +27,35 @@ The design is described in doc/design.md, the review findings in doc/design_revi
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated by `signoff run` or `signoff sim` on the named bench. The model rows wait for the real-number model and stand in signoff/pending.
+Every figure below comes from the schematic (no block is drawn yet). The model rows wait for the real-number model and stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | schematic | R1 |
-| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 2.33 LSB (ff missed, pending) | tt / ss / ff | schematic | R1, R3 |
-| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 2.40 LSB (ff missed, pending) | tt / ss / ff | schematic | R1, R3 |
-| power | ≤ 0.5 mW | 0.188 mW | tt | schematic | R1 |
-| powerdown_current | ≤ 2 µA | 0.20 µA | ff | schematic | R2 |
-| mdac_settling | ≤ 310 ns | 222 ns (−20 °C), 193 ns (85 °C) | ss | schematic | R2 |
-| mdac_phase_margin | ≥ 60° | 66.1° (−20 °C), 68.9° (85 °C) | ss | schematic | R2 |
-| ota_stability | ≥ 60° | 70.3° / 66.1° / 71.0° | tt / ss / ff | schematic | R2 |
-| cmfb_stability | ≥ 60° | 78.4° / 74.2° / 81.1° | tt / ss / ff | schematic | R2 |
-| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | schematic | R2 |
-| offset_3sigma | ±40 mV | first 8 of 30 samples: −11.6 to +4.1 mV, mean −5.1 mV, σ 5.2 mV, mean − 3σ = −20.6 mV | tt | schematic | R4 |
+| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | schematic | R8 |
+| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | schematic | R8 |
+| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | schematic | R8 |
+| power | ≤ 0.5 mW | 0.188 mW | tt | schematic | R8 |
+| powerdown_current | ≤ 2 µA | 0.20 µA | ff | schematic | R8 |
+| mdac_settling | ≤ 310 ns | 221 ns (−20 °C), 193 ns (85 °C) | ss | schematic | R8 |
+| mdac_phase_margin | ≥ 60° | 66.1° (−20 °C), 68.9° (85 °C) | ss | schematic | R8 |
+| ota_stability | ≥ 60° | 70.3° / 66.1° / 71.0° | tt / ss / ff | schematic | R8 |
+| cmfb_stability | ≥ 60° | 78.4° / 74.2° / 81.1° | tt / ss / ff | schematic | R8 |
+| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | schematic | R8 |
+| offset_3sigma | ±40 mV | 30 samples: −16.4 to +6.3 mV, mean −3.3 mV, σ 5.8 mV, mean − 3σ = −20.6 mV, mean + 3σ = +14.0 mV | tt | schematic | R8 |
 | model_sndr | ≥ 58.5 dB | not built | every corner | model | pending |
 | model_sndr_hot (stretch) | ≥ 60 dB | not built | 85 °C | model | pending |
 | model_agreement | ≤ 1 LSB | not built | every corner | model | pending |
 | logic_bench, logic_reset | 0 | not wired into sign-off | tt | Icarus | pending |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, 0 | not built | tt | flow | pending |
 
+The estimated β is 1.7943 (tt), 1.7961 (ss) and 1.7954 (ff). At every corner the eight DC inputs −0.57 to +0.55 V give the codes 26, 162, 299, 435, 572, 708, 845 and 981 against the ideal 25.6 to 981.3, and the two conversions started 5.04 µs after en give the records of the DC conversions at the same inputs (doc/plots/dc_error.png, made by `make plots` from R8).
+
 The runs:
 
-- R1: `signoff sim signoff/wimbex.toml adc_dc --corner tt`, whole macro, 12 conversions, with the decks at a 0.5 ns step and the sparse solver (the committed decks add KLU, which gave the same record on the run checked). β = 1.7943.
-- R2: `signoff run signoff/wimbex.toml` from `.ci/run` in a clean clone, 2026-12-23. adc_dc reached the 40-minute bench limit then set (now 90) before its last batch, and offset_mc read its test comparator's power-up edge as a decision (since fixed), so the run was stopped after 43 minutes with no verdict. Its other benches had finished and are quoted.
-- R3: ss and ff records of adc_dc: the two estimation runs and six DC runs from R2, and the last two DC runs and both wake-up runs from the same decks run directly with ngspice afterwards, decoded with the project's decoder.
-- R4: `signoff sim signoff/wimbex.toml offset_mc --corner tt --samples 30` after the threshold fix. Eight samples had finished when these figures were written. The 30-sample 3σ figure comes from the sign-off run in CI.
+- R7: `make phase-order`, the phase-generator ordering bench at tt, ss and ff and at tt with vdda and vddd at opposite ends of their range, both ways. Its figures are in doc/datasheet.md.
+- R8: `.ci/run` in a clean clone, 2026-12-23, with an empty HOME, which runs `signoff run signoff/wimbex.toml` whole. It ran the code of commit 775b28d, which differs from the one that carries these notes only in documents, the plot script, the sequencer testbench and signoff/pending's open items. make test passed, the lock and the planted fault passed, and the verdict was SIGNOFF OPEN: 11 of 18 rows met, the seven others (the model, logic and flow rows) listed in signoff/pending. The spec check took 86 minutes and the whole script 87.
 
-
+## Quick start
 ## Quick start
 
 On a fresh machine of the project's kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under $PDK_ROOT and the signoff command on the PATH):
@@ -87,14 +87,18 @@ The corners are tt (1.8 V, 27 °C), ss (1.7 V, −20 °C, high resistance and ca
 
 ## CPU time
 
-CPU time was read from the runs above on this 8-core machine. Runs that shared the machine with others took longer in wall time, so the CPU figures below are the ones to plan with.
+The times below were read from R8 on this 8-core machine, where signoff ran up to eight benches at once and adc_dc ran four conversions at a time for each corner, so about seventeen simulations shared the cores.
 
-| Bench | One corner | Basis |
+| Bench | Time in R8 | Notes |
 |---|---|---|
-| adc_dc | about 70 to 100 CPU-minutes (12 conversions of 6 to 8 minutes each) | R1: 98 CPU-minutes with eight runs sharing the machine; one DC run alone took 366 s with KLU and 494 s without |
-| offset_mc | about 5 to 8 CPU-minutes a sample (estimate), 30 samples at tt | not measured alone: in R4 each sample took about 23 minutes of wall time while 20 runs shared 8 cores; the deck is about as long as one DC run of adc_dc |
-| mdac_settle | about 5 CPU-minutes at each temperature (estimate) | not measured alone; same deck length and step as offset_mc |
-| ota_loop, bias_start, adc_pd | 1 to 2 minutes each | adc_pd: 76 s at ff with `signoff sim` alone; the others finished early in R2 and were not timed |
+| adc_dc | 56 to 60 minutes a corner, the three corners at once | twelve conversions of 17 to 22 minutes each, in three batches of four |
+| offset_mc | 9 to 27 minutes a sample, 30 samples at tt | five to eight samples at a time |
+| mdac_settle, ota_loop, bias_start, adc_pd | a few minutes each | finished in the first quarter of the run |
 | make test | under 10 s | pytest and the Icarus benches |
 
-The whole CI run was started once on a clean clone (R2) and stopped after 43 minutes, before it had finished. Its benches need about 400 CPU-minutes in all (three corners of adc_dc, 30 samples of offset_mc, the rest), so the whole run is expected to take 60 to 80 minutes on 8 cores. That misses the 30-minute aim and the 60-minute target. The next step is to cut the transistor count of the phase generator, which sets the time step of every whole-macro run.
+The whole CI run took 87 minutes against the aim of 30. The conversion decks need a 1 ns step and reltol=1e-4 (doc/failures.md), and most of the transistors of every whole-macro run are the phase generator's. These were tried on one conversion at tt, outside CI:
+
+- A 2 ns step gave residues within 0.1 mV of the 1 ns run and saved 16 % of the time, but it leaves only a factor of 2.5 to the step at which the decision latch flips, so it was not taken.
+- ngspice's device bypass saved 17 to 32 % but moved the residues by up to 2 mV by the seventh step, so it was not taken.
+
+The next step is a short offset bench on the MDAC core and comparator alone, with the phase generator's edges as measured by phase_order, which would take most of the time of offset_mc out of CI.

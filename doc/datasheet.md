@@ -21,14 +21,18 @@ WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts �
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Estimated β | 1.7943 | 1.7961 | 1.7931 | R1, R3 |
-| Largest DC code error after the gain fit, eight inputs | 0.40 LSB | 0.40 LSB | 2.33 LSB (limit 2, missed) | R1, R3 |
-| Code error of the conversions started 5 µs after en | 0.40 LSB | 0.40 LSB | 2.40 LSB (limit 2, missed) | R1, R3 |
-| Power from vdda and vddd while converting | 0.188 mW | 0.133 mW | 0.270 mW | R1, R3 |
-| vdda current in power-down | | | 0.20 µA | R2 |
-| Residue settling to 0.05 % in P1, largest step | | 222 ns (−20 °C), 193 ns (85 °C) | | R2 |
+| Estimated β | 1.7943 | 1.7961 | 1.7954 | R8 |
+| Largest DC code error after the gain fit, eight inputs | 0.40 LSB | 0.40 LSB | 0.40 LSB | R8 |
+| Code error of the conversions started 5.04 µs after en | 0.40 LSB | 0.40 LSB | 0.40 LSB | R8 |
+| Power from vdda and vddd while converting | 0.188 mW | 0.133 mW | 0.270 mW | R8 |
+| vdda current in power-down | | | 0.20 µA | R8 |
+| Residue settling to 0.05 % in P1, largest step | | 221 ns (−20 °C), 193 ns (85 °C) | | R8 |
 
-At tt the eight DC inputs −0.57 to +0.55 V give the codes 26, 162, 299, 435, 572, 708, 845 and 981 against the ideal 25.6 to 981.3 (R1). The runs R1 to R4 are described under Results in the README. The sequencer's own power is not simulated, so the power figures hold the analog blocks and the phase generator only.
+At every corner the eight DC inputs −0.57 to +0.55 V give the codes 26, 162, 299, 435, 572, 708, 845 and 981 against the ideal 25.6 to 981.3. The errors left are those of rounding to whole codes.
+
+![DC code error after the gain fit at tt, ss and ff](plots/dc_error.png)
+
+R8 is the CI run described under Results in the README, and R7 the phase-order sweep below. The sequencer's own power is not simulated, so the power figures hold the analog blocks and the phase generator only.
 
 ## Blocks
 
