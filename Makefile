@@ -5,7 +5,7 @@ BENCH ?= adc_dc
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: all sim test logic convert bench signoff tables plots phase-order clean
+.PHONY: all sim test logic convert bench signoff tables plots phase-order cap-readout clean
 
 all: sim test
 
@@ -41,6 +41,9 @@ clean:
 # PLOTS AND LONG RUNS
 plots:
 	$(PYTHON) scripts/plot_dc.py $(BUILD)/signoff/wimbex/spec
+
+cap-readout:
+	for corner in tt ss ff; do $(SIGNOFF) sim benches/long/long.toml cap_readout --corner $$corner --out build/long_cap_$$corner; done
 
 phase-order:
 	for corner in tt ss ff a17_d19 a19_d17; do $(SIGNOFF) sim benches/long/long.toml phase_order --corner $$corner --out build/long_$$corner; done

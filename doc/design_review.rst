@@ -39,7 +39,7 @@ First review of the plan
      - An 11 µm unit gives 0.870 pF at the low-capacitance corner.
      - moderate
      - 12 µm unit, Cs ≥ 1.03 pF at every corner.
-     - capacitor readout bench, pending
+     - cap_readout (make cap-readout): Cs 1.035 pF at ff, 1.181 pF at tt, 1.338 pF at ss
    * - 5
      - The CMFB cannot recover from power-down in time
      - Floating CMFB capacitors leave 0.14 V of common-mode error at the conversion 5 µs after en.

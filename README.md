@@ -53,9 +53,9 @@ The estimated β is 1.7943 (tt), 1.7961 (ss) and 1.7954 (ff). At every corner th
 The runs:
 
 - R7: `make phase-order`, the phase-generator ordering bench at tt, ss and ff and at tt with vdda and vddd at opposite ends of their range, both ways. Its figures are in doc/datasheet.md.
-- R8: `.ci/run` in a clean clone, 2026-12-23, with an empty HOME, which runs `signoff run signoff/wimbex.toml` whole. It ran the code of commit 775b28d, which differs from the one that carries these notes only in documents, the plot script, the sequencer testbench and signoff/pending's open items. make test passed, the lock and the planted fault passed, and the verdict was SIGNOFF OPEN: 11 of 18 rows met, the seven others (the model, logic and flow rows) listed in signoff/pending. The spec check took 86 minutes and the whole script 87.
+- R8: `.ci/run` in a clean clone, 2026-12-23, with an empty HOME, which runs `signoff run signoff/wimbex.toml` whole. It ran the code of commit 775b28d, which differs from the one that carries these notes only in documents, the plot script, the sequencer testbench, the benches kept outside sign-off with their make targets, and signoff/pending's open items. make test passed, the lock and the planted fault passed, and the verdict was SIGNOFF OPEN: 11 of 18 rows met, the seven others (the model, logic and flow rows) listed in signoff/pending. The spec check took 86 minutes and the whole script 87.
+- R9: `make cap-readout`, the capacitance of each capacitor of the array at tt, ss and ff (doc/datasheet.md). Cs is 1.035 pF at its smallest, at ff.
 
-## Quick start
 ## Quick start
 
 On a fresh machine of the project's kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under $PDK_ROOT and the signoff command on the PATH):
@@ -65,7 +65,7 @@ make convert          # converts the eight DC inputs at typical and prints the c
 make test            # decoder, offset-fit and sequencer tests
 ```
 
-`make signoff` runs the whole sign-off, `make bench BENCH=NAME CORNER=ss` one bench at one corner, and `make tables` rewrites the gm/ID and delay tables in doc/tables from the kit.
+`make signoff` runs the whole sign-off, `make bench BENCH=NAME CORNER=ss` one bench at one corner, and `make tables` rewrites the gm/ID and delay tables in doc/tables from the kit. `make phase-order` and `make cap-readout` run the two benches kept outside sign-off (benches/long/long.toml), and `make plots` redraws doc/plots/dc_error.png from the last sign-off run.
 
 ## Sign-off
 

@@ -48,6 +48,7 @@ R8 is the CI run described under Results in the README, and R7 the phase-order s
 | Switch | on-resistance at 0.9 V | 444 Ω (tt), 923 Ω (ss), 342 Ω (ff) | tgate_ron, signoff sim on a development configuration |
 | Bias | output current | 10.2 µA (tt), 7.75 µA (ss), 13.7 µA (ff) | bias_start, same configuration |
 | Bias | block current | 15.7 µA (tt), 12.0 µA (ss), 21.2 µA (ff) | bias_start, same run |
+| Capacitor array | Cs, Cf and Ch per side | 1.181, 1.476 and 2.362 pF (tt), 1.338, 1.672 and 2.675 pF (ss), 1.035, 1.293 and 2.069 pF (ff), Cs/Cf 0.800 at each corner | cap_readout, R9 |
 | Phase generator | Ch's early edge to the first move of the reference select | 23.5 ns (tt), 28.6 ns (ss), 19.4 ns (ff), 23.1 ns (vdda 1.7 V, vddd 1.9 V), 23.9 ns (vdda 1.9 V, vddd 1.7 V) | phase_order, R7 |
 | Phase generator | Ch's top-plate switch open to the comparator clock | 0.41 to 0.44 ns (tt), 0.56 to 0.65 ns (ss), 0.34 to 0.36 ns (ff), 0.36 to 0.38 ns (vdda 1.7 V, vddd 1.9 V), 0.47 to 0.52 ns (vdda 1.9 V, vddd 1.7 V) | phase_order, R7 |
 | Phase generator | comparator clock to φ1 | 24.0 ns (tt), 29.4 ns (ss), 19.8 ns (ff), 23.6 and 24.5 ns (split supplies) | phase_order, R7 |
@@ -55,7 +56,7 @@ R8 is the CI run described under Results in the README, and R7 the phase-order s
 | Phase generator | break before make, shortest | 0.24 ns (tt), 0.35 ns (ss), 0.23 ns (ff), 0.19 and 0.31 ns (split supplies) | phase_order, R7 |
 | Phase generator | size | 87 cells: 8 enable latches and the decision latch as resettable latches (dlrtp_1), one res_high_po and one MIM capacitor | cells/phasegen.spice |
 
-R7 is `make phase-order`: phase_order of benches/long/long.toml at tt, ss and ff and at tt with vdda and vddd at opposite ends of their range, both ways, on the phase generator with the latch reset from en.
+R9 is `make cap-readout`, an AC readout of each capacitor of mdac_caps at tt, ss and ff. R7 is `make phase-order`: phase_order of benches/long/long.toml at tt, ss and ff and at tt with vdda and vddd at opposite ends of their range, both ways, on the phase generator with the latch reset from en.
 
 ## Noise
 
