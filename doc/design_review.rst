@@ -176,7 +176,7 @@ Found in the first whole-macro runs
      - The held residue jumped whenever the decision went from 1 to 0
      - In the first tt runs the decision latch changed state while its gate was low, about 22 ns after the clock edge, when the RC-stretched φ2 edge passed its receiving inverter. The reference switches moved while Cs and Cf still closed the loop, the summing nodes were kicked by ±0.5 V, and the held residue was off by 43 to 60 mV, which gave ±11 LSB at the DC inputs. The latch held in a standalone phase-generator run at a 0.1 ns step and in the macro at 0.5 ns, but not at 1 or 2 ns, so Newton settled the latch in its other state between two coarse time points.
      - serious (simulation)
-     - Every deck that carries a conversion steps at 0.5 ns. While the cause was still open, a buffer was added to square the stretched φ2 and the decision latch was made to open one delay cell after φ1. Both stay as timing margin.
+     - Every deck that carries a conversion stepped at 0.5 ns, later replaced by a 1 ns step at reltol=1e-4 (finding 22). While the cause was still open, a buffer was added to square the stretched φ2 and the decision latch was made to open one delay cell after φ1. Both stay as timing margin.
      - conversion_typical and dc_linearity rows (adc_dc); the residue and hold trace of one conversion at each step size, run outside CI
    * - 21
      - The phase generator's latches had no reset

@@ -73,10 +73,10 @@ At a 0.5 ns step, edges were up to 0.7 ns off. The deck steps at 0.1 ns.
 In the first phase generator the comparator clock rose up to 0.14 ns before htv had opened. A further delay cell puts it about 0.4 ns after.
 
 ## Decision latch flipped between two coarse time points
-In the first whole-macro runs the decision latch changed state while its gate was low, whenever the decision went from 1 to 0. The reference switches then moved while Cs and Cf still closed the loop, and the held residue was off by 43 to 60 mV (±11 LSB at the DC inputs). The latch held at a 0.1 ns step in a standalone phase-generator run and at 0.5 ns in the macro, so Newton had settled it in its other state across a 2 ns step. The conversion decks now step at 0.5 ns. A squaring buffer on the stretched φ2 and a delayed decision-latch gate, added while the cause was open, stay as margin.
+In the first whole-macro runs the decision latch changed state while its gate was low, whenever the decision went from 1 to 0. The reference switches then moved while Cs and Cf still closed the loop, and the held residue was off by 43 to 60 mV (±11 LSB at the DC inputs). The latch held at a 0.1 ns step in a standalone phase-generator run and at 0.5 ns in the macro, so Newton had settled it in its other state across a 2 ns step. The conversion decks then stepped at 0.5 ns, since replaced by a 1 ns step at reltol=1e-4 (see the entry on residues that depended on the time step). A squaring buffer on the stretched φ2 and a delayed decision-latch gate, added while the cause was open, stay as margin.
 
 ## Whole-macro run stopped at a clock edge
-With a 0.2 ns maximum step the first run stopped with 'timestep too small' at the clock edge that took start. The conversion decks now step at 0.5 ns with the KLU solver, which finishes and keeps the decision latch in place.
+With a 0.2 ns maximum step the first run stopped with 'timestep too small' at the clock edge that took start. The conversion decks then stepped at 0.5 ns with the KLU solver, which finished and kept the decision latch in place. They now step at 1 ns with KLU at reltol=1e-4.
 
 ## First residue step against a sagging reference
 - Failure: a clean clone's CI run gave 2.67 LSB at tt on the DC row (code 984 for the +0.55 V input against 981.3). The same decks gave the same record when run again, so the run was deterministic.
