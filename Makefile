@@ -5,9 +5,9 @@ BENCH ?= adc_dc
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: all sim test logic convert bench signoff tables plots phase-order cap-readout clean
+.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout benches clean
 
-all: sim test
+all: sim layout test
 
 # Icarus image of the sequencer, as ngspice's d_cosim loads it
 sim: $(BUILD)/wimbex_seq_cosim.vvp
@@ -15,6 +15,16 @@ sim: $(BUILD)/wimbex_seq_cosim.vvp
 $(BUILD)/wimbex_seq_cosim.vvp: rtl/wimbex_seq.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -s wimbex_seq_cosim -o $@ $^
+
+# Drawn MDAC core leaves, as sign-off reads them
+layout:
+	$(PYTHON) scripts/draw_core.py
+
+# Generated decks
+benches:
+	$(PYTHON) scripts/make_core_benches.py
+	$(PYTHON) scripts/make_ota_loop.py
+	$(PYTHON) scripts/make_phase_order.py
 
 test: logic
 	$(PYTHON) -m pytest -q
@@ -30,7 +40,8 @@ bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/wimbex.toml
+	$(SIGNOFF) run signoff/mdac_core.toml
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py --jobs 4

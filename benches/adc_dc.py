@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Whole-macro conversions at one corner: estimation, eight DC inputs and two wake-up runs."""
+"""Whole-macro conversions at one corner: estimation pair, eight DC inputs and two wake-up conversions."""
 import concurrent.futures
 import os
-import re
 import subprocess
 import sys
 
@@ -14,45 +13,115 @@ from wimbex_host import DecodeError, LSB_V, code, estimate_beta, fit_gain, offse
 DC_INPUTS_V = [-0.57, -0.41, -0.25, -0.09, 0.07, 0.23, 0.39, 0.55]
 WAKE_INPUTS_V = [-0.57, 0.55]
 PERIOD_NS = 625.0
+CYCLES = 16
 FIRST_EDGE_NS = 100.0
-# en rises 40 ns before a clock edge, so the wake-up runs open cycle 0 5.04 us after en (5 us is eight periods).
+# en rises 40 ns before a clock edge, so the wake-up conversion opens cycle 0 5.04 us after en (eight periods).
 EN_RISE_NS = FIRST_EDGE_NS - 40.0
-SETTLED_START_NS = 6000.0
-WAKE_START_NS = 5000.0
-VCM = 0.9
+WAKE_DELAY_NS = 5000.0
+# The reference pins (50 ohm, 100 nF) recover with a 5 us time constant, so the conversions that set beta, the
+# offset and the gain open six time constants after en.
+SETTLED_DELAY_NS = 30000.0
+STEP_NS = 1.0
 
-
-# RUNS
-def runs():
-    table = [("est0", 0.0, 1, 0, SETTLED_START_NS), ("est1", 0.0, 1, 1, SETTLED_START_NS)]
-    table += [(f"dc{index}", volt, 0, 0, SETTLED_START_NS) for index, volt in enumerate(DC_INPUTS_V)]
-    table += [(f"wake{index}", volt, 0, 0, WAKE_START_NS) for index, volt in enumerate(WAKE_INPUTS_V)]
-    return table
+# TRANSIENTS
+# Each transient wakes the macro once. Its wake-up conversion, if any, opens 5.04 us after en, and the settled
+# conversions follow back to back at 100 kS/s from 30.04 us. Entries are (name, input, cal, force_val).
+TRANSIENTS = [
+    ("train0", ("wake0", WAKE_INPUTS_V[0], 0, 0),
+     [("est0", 0.0, 1, 0), ("est1", 0.0, 1, 1), ("dc0", DC_INPUTS_V[0], 0, 0), ("dc1", DC_INPUTS_V[1], 0, 0)]),
+    ("train1", ("wake1", WAKE_INPUTS_V[1], 0, 0),
+     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (2, 3, 4)]),
+    ("train2", None,
+     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (5, 6, 7)]),
+]
 
 
 def edge(index):
     return FIRST_EDGE_NS + index * PERIOD_NS
 
 
-def schedule(delay_ns):
-    """Clock edge that samples start, so that cycle 0 opens about delay_ns after en rises."""
-    opening = next(index for index in range(1000) if edge(index) >= EN_RISE_NS + delay_ns)
-    sample = opening - 1
-    return sample, opening, opening + 16
+def opening_edge(delay_ns):
+    """Index of the first rising edge at least delay_ns after en rises."""
+    return next(index for index in range(100000) if edge(index) >= EN_RISE_NS + delay_ns)
+
+
+def schedule(wake, settled):
+    """(conversion, opening edge index) for every conversion of one transient."""
+    plan = [(wake, opening_edge(WAKE_DELAY_NS))] if wake else []
+    first = opening_edge(SETTLED_DELAY_NS)
+    plan += [(conversion, first + CYCLES * index) for index, conversion in enumerate(settled)]
+    return plan
+
+
+# SOURCES
+def pwl(points):
+    return " ".join(f"{time:.1f}n {value:.6g}" for time, value in points)
+
+
+def steps(initial, changes):
+    """PWL points of a level that starts at initial and moves with a 1 ns edge at each (time, value)."""
+    points, level = [(0.0, initial)], initial
+    for time, value in changes:
+        if value != level:
+            points += [(time, level), (time + 1.0, value)]
+            level = value
+    return points
+
+
+def sources(plan, vddd):
+    # The input and the estimation controls move in the cycle before the edge that takes start, while the
+    # bottom plates are off the input, and hold until the next conversion takes over.
+    conversions = [conversion for conversion, _ in plan]
+    moves = [edge(opening - 1) - 300.0 for _, opening in plan]
+    first = conversions[0]
+    inp = steps(0.9 + first[1] / 2, [(time, 0.9 + volt / 2) for time, (_, volt, _, _) in zip(moves, conversions)])
+    inn = steps(0.9 - first[1] / 2, [(time, 0.9 - volt / 2) for time, (_, volt, _, _) in zip(moves, conversions)])
+    cal = steps(0, [(time, cal * vddd) for time, (_, _, cal, _) in zip(moves, conversions)])
+    force = steps(0, [(time, force * vddd) for time, (_, _, _, force) in zip(moves, conversions)])
+    start = [(0.0, 0)]
+    for _, opening in plan:
+        sample = edge(opening - 1)
+        start += [(sample - 200.0, 0), (sample - 199.0, vddd), (sample + 200.0, vddd), (sample + 201.0, 0)]
+    return f"""* EN AND RST_N
+Ven en_src 0 pwl(0 0 {EN_RISE_NS}n 0 {EN_RISE_NS + 1}n {vddd})
+Ren en_src en 50
+Vrst rst_src 0 pwl(0 0 50n 0 51n {vddd})
+Rrst rst_src rst_n 50
+
+* INPUT THROUGH 1 KOHM PER SIDE
+Vinp_src inp_src 0 pwl({pwl(inp)})
+Rinp inp_src inp 1k
+Vinn_src inn_src 0 pwl({pwl(inn)})
+Rinn inn_src inn 1k
+
+* START, CAL AND FORCE_VAL
+Vstart start_src 0 pwl({pwl(start)})
+Rstart start_src start 50
+Vcal cal_src 0 pwl({pwl(cal)})
+Rcal cal_src cal 50
+Vfv fv_src 0 pwl({pwl(force)})
+Rfv fv_src force_val 50"""
 
 
 # DECK
-def deck(name, volt, cal, force_val, delay_ns, vdd, vddd, header, netlist, vvp):
-    sample, opening, publish = schedule(delay_ns)
-    start_on = edge(sample) - 200.0
-    stop = edge(publish) + 150.0
+def deck(name, plan, vddd, header, netlist, vvp):
+    stop = edge(plan[-1][1] + CYCLES) + PERIOD_NS
+    measures = []
+    for (label, _, _, _), opening in plan:
+        publish = opening + CYCLES
+        read = edge(publish) + PERIOD_NS / 2
+        measures += [f"meas tran ia_{label} avg i(Vdda) from={edge(opening)}n to={edge(publish)}n",
+                     f"meas tran id_{label} avg i(Vddd) from={edge(opening)}n to={edge(publish)}n",
+                     f"meas tran valid_{label} find v(valid) at={read}n"]
+        measures += [f"meas tran bit{index}_{label} find v(b{index}) at={read}n" for index in range(15)]
+        measures += [f'echo "record {label} ' + " ".join(f"$&bit{index}_{label}" for index in reversed(range(15))) + '"',
+                     f'echo "supply {label} $&ia_{label} $&id_{label} $&valid_{label}"']
     return f"""* wimbex adc_dc {name}
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/mdac_core.spice
 .include {ROOT}/cells/wimbex.spice
 
-.param vin={volt} cal={cal} force={force_val} t_en={EN_RISE_NS}n t_start={start_on}n
 .include {ROOT}/benches/fixture.spice
 * Switched-capacitor charge on floating nodes needs a tighter relative tolerance than the default 1e-3.
 .option klu reltol=1e-4
@@ -60,19 +129,15 @@ def deck(name, volt, cal, force_val, delay_ns, vdd, vddd, header, netlist, vvp):
 * CLOCK
 Vclk clk_src 0 pulse(0 {vddd} {FIRST_EDGE_NS - 0.5}n 1n 1n {PERIOD_NS / 2 - 1}n {PERIOD_NS}n)
 
+{sources(plan, vddd)}
+
 {sequencer(vvp)}
 
 .control
 set num_threads=1
-* A 5 ns step let Newton settle the decision latch in its other state between two points; 1 ns holds it.
 save i(Vdda) i(Vddd) v(valid) {" ".join(f"v(b{index})" for index in range(15))}
-tran 1n {stop}n
-meas tran ia avg i(Vdda) from={edge(opening)}n to={edge(publish)}n
-meas tran id avg i(Vddd) from={edge(opening)}n to={edge(publish)}n
-meas tran valid find v(valid) at={stop - 20}n
-{os.linesep.join(f'meas tran bit{index} find v(b{index}) at={stop - 20}n' for index in range(15))}
-echo "record $&bit14 $&bit13 $&bit12 $&bit11 $&bit10 $&bit9 $&bit8 $&bit7 $&bit6 $&bit5 $&bit4 $&bit3 $&bit2 $&bit1 $&bit0"
-echo "supply $&ia $&id $&valid"
+tran {STEP_NS}n {stop}n
+{os.linesep.join(measures)}
 .endc
 .end
 """
@@ -87,8 +152,36 @@ Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
 
 
 # RUN AND READ
+def level(value, threshold, label):
+    volt = float(value)
+    if abs(volt - threshold) < 0.3 * threshold:
+        raise RuntimeError(f"{label}: output level {volt} V is neither 0 nor 1")
+    return int(volt > threshold)
+
+
+def read_log(name, text, labels, vddd):
+    """{label: (record, vdda current, vddd current)} from the echo lines of one transient."""
+    records, supplies = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 17 and words[0] == "record":
+            records[words[1]] = words[2:]
+        elif len(words) == 5 and words[0] == "supply":
+            supplies[words[1]] = words[2:]
+    results = {}
+    for label in labels:
+        if label not in records or label not in supplies:
+            raise RuntimeError(f"{name}: no record of conversion {label} in the log")
+        threshold = 0.5 * vddd
+        if not level(supplies[label][2], threshold, label):
+            raise RuntimeError(f"{name}: valid was not high when the bits of {label} were read")
+        record = "".join(str(level(value, threshold, label)) for value in records[label])
+        results[label] = (record, -float(supplies[label][0]), -float(supplies[label][1]))
+    return results
+
+
 def simulate(job):
-    name, folder, text = job
+    name, folder, text, labels, vddd = job
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -96,38 +189,27 @@ def simulate(job):
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    record = supply = None
-    for line in result.stdout.splitlines():
-        if line.startswith("record "):
-            record = line.split()[1:]
-        elif line.startswith("supply "):
-            supply = line.split()[1:]
-    if result.returncode != 0 or record is None or supply is None or len(record) != 15:
+    if result.returncode != 0:
         raise RuntimeError(f"{name}: simulation failed, see {folder}/{name}.log")
-    bits = []
-    threshold = 0.5 * float(os.environ.get("SIGNOFF_VDDD", "1.8"))
-    for value in record + [supply[2]]:
-        level = float(value)
-        if abs(level - threshold) < 0.3 * threshold:
-            raise RuntimeError(f"{name}: output level {level} V is neither 0 nor 1")
-        bits.append(int(level > threshold))
-    if not bits[15]:
-        raise RuntimeError(f"{name}: valid was not high when the bits were read")
-    record = "".join(str(bit) for bit in bits[:15])
-    return name, record, -float(supply[0]), -float(supply[1])
+    return read_log(name, result.stdout, labels, vddd)
 
 
 def main():
     header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
-    jobs = int(os.environ.get("WIMBEX_JOBS", "4"))
+    jobs = int(os.environ.get("WIMBEX_JOBS", str(len(TRANSIENTS))))
     vvp = build_sequencer(folder)
 
-    work = [(name, os.path.join(folder, name), deck(name, volt, cal, force_val, delay, vdd, vddd, header, netlist, vvp))
-            for name, volt, cal, force_val, delay in runs()]
+    work = []
+    for name, wake, settled in TRANSIENTS:
+        plan = schedule(wake, settled)
+        labels = [conversion[0] for conversion, _ in plan]
+        work.append((name, os.path.join(folder, name), deck(name, plan, vddd, header, netlist, vvp), labels, vddd))
+    results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = {name: rest for name, *rest in pool.map(simulate, work)}
+        for found in pool.map(simulate, work):
+            results.update(found)
 
     try:
         beta = estimate_beta(results["est0"][0], results["est1"][0])
@@ -136,7 +218,7 @@ def main():
         print(f"adc_dc: {failure}", file=sys.stderr)
         return 1
     xs = [reconstruct(results[f"dc{index}"][0], beta) - zero for index in range(len(DC_INPUTS_V))]
-    gain, error, _ = fit_gain(xs, DC_INPUTS_V)
+    gain, error, fit_error = fit_gain(xs, DC_INPUTS_V)
     wake = [abs(code(reconstruct(results[f"wake{index}"][0], beta) - zero, gain) - 512 - volt / LSB_V)
             for index, volt in enumerate(WAKE_INPUTS_V)]
     power = [vdd * results[f"dc{index}"][1] + vddd * results[f"dc{index}"][2] for index in range(len(DC_INPUTS_V))]
@@ -145,10 +227,12 @@ def main():
         print(f"# dc {volt:+.2f} V record {results[f'dc{index}'][0]} code {code(xs[index], gain)} "
               f"ideal {512 + volt / LSB_V:.1f}")
     for index, volt in enumerate(WAKE_INPUTS_V):
-        print(f"# wake {volt:+.2f} V record {results[f'wake{index}'][0]}")
+        x = reconstruct(results[f"wake{index}"][0], beta) - zero
+        print(f"# wake {volt:+.2f} V record {results[f'wake{index}'][0]} code {code(x, gain)}")
     print(f"# estimation records {results['est0'][0]} {results['est1'][0]} gain {gain:.2f} LSB per unit x")
     print(f"beta = {beta:.5f}")
     print(f"error_lsb = {error:.4f}")
+    print(f"fit_error_lsb = {fit_error:.4f}")
     print(f"wake_error_lsb = {max(wake):.4f}")
     print(f"power_mw = {1e3 * sum(power) / len(power):.5f}")
     return 0

@@ -4,6 +4,7 @@ wimbex power-down current
 
 .param vin=0.6 cal=0 force=0 t_en=1 t_start=1000n
 .include benches/fixture.spice
+.include benches/fixture_static.spice
 .option klu
 
 * CLOCK
@@ -18,7 +19,7 @@ Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
 
 .control
 set num_threads=1
-save i(Vdda) i(Vddd) v(pre) v(xwimbex.ibias)
+save i(Vdda) i(Vddd) v(pre)
 tran 2n 6u
 meas tran ia avg i(Vdda) from=2u to=6u
 meas tran pre_level find v(pre) at=5.9u

@@ -1,4 +1,5 @@
-* Bench fixture around the whole macro. The deck sets vin, cal, force, t_en and t_start, and drives clk_src.
+* Bench fixture around the whole macro. The deck drives clk_src and adds the input, en, rst_n, start, cal and
+* force_val sources (benches/fixture_static.spice holds the usual ones).
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -15,27 +16,11 @@ Vcm_src cm_src 0 0.9
 Rcm cm_src vcm 50
 Ccm vcm 0 100n
 
-* INPUT
-Vinp_src inp_src 0 {0.9 + vin / 2}
-Rinp inp_src inp 1k
-Vinn_src inn_src 0 {0.9 - vin / 2}
-Rinn inn_src inn 1k
-
 * CONTROLS
 Rclk clk_src clk 50
-Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vddd})
-Ren en_src en 50
-Vrst rst_src 0 pwl(0 0 50n 0 51n {vddd})
-Rrst rst_src rst_n 50
-Vstart start_src 0 pwl(0 0 {t_start} 0 {t_start + 1n} {vddd} {t_start + 400n} {vddd} {t_start + 401n} 0)
-Rstart start_src start 50
-Vcal cal_src 0 {cal * vddd}
-Rcal cal_src cal 50
-Vfv fv_src 0 {force * vddd}
-Rfv fv_src force_val 50
 
 * MACRO
-Xwimbex vdda vddd 0 inp inn vrefp vrefn vcm clk en
+Xwimbex vdda vddd 0 inp inn vrefp vrefn vcm clk en rst_n
 + e1_smp e1_cal e1_thd e1_hld e1_rst e2_trk e2_amp e2_rst force fval pre dec wimbex
 
 * SEQUENCER BRIDGES

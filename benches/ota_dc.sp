@@ -37,9 +37,10 @@ Rpreb preb_src pre_b 50
 * the refresh leaves it in steady state (sense node = output common mode - vcm + CMFB reference).
 Xbias_g en ibias_g vdda vss bias
 Vdd_g vdda vdda_g 0
-Xota_g inp_g inn_g outp_g outn_g vcm c1s c1s_b c2s c2s_b pres pres_b en ibias_g vdda_g vss ota
+Xota_g inp_g inn_g outp_g outn_g vcm cmg_g vref_g en ibias_g vdda_g vss ota
+Xcmfb_g outp_g outn_g vcm cmg_g vref_g c1s c1s_b c2s c2s_b pres pres_b vdda_g vss cmfb
 Vcmforce cmforce 0 0.7
-Lcm cmforce xota_g.cmfb 1e9
+Lcm cmforce cmg_g 1e9
 
 * The outputs close the loop at DC through 1 GH chokes; the offsets set the differential output.
 Lfbp outp_g fbp 1e9
@@ -59,7 +60,8 @@ Cwn_g outn_g vss 40f
 * T network after a precharge: Cs and Cf across the OTA, Ch to vcm, summing nodes reset while pre is high.
 Xbias_c en ibias_c vdda vss bias
 Vdd_c vdda vdda_c 0
-Xota_c sumn_c sump_c outp_c outn_c vcm c1 c1_b c2 c2_b pre pre_b en ibias_c vdda_c vss ota
+Xota_c sumn_c sump_c outp_c outn_c vcm cmg_c vref_c en ibias_c vdda_c vss ota
+Xcmfb_c outp_c outn_c vcm cmg_c vref_c c1 c1_b c2 c2_b pre pre_b vdda_c vss cmfb
 XCFP sump_c outp_c sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=9
 XCFN sumn_c outn_c sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=9
 XCHP chp_c outp_c sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=8
@@ -91,7 +93,7 @@ repeat 22
 let middle = (low+high)/2
 alter vcmforce dc = $&middle
 op
-if v(xota_g.cmfb) > (v(outp_g)+v(outn_g))/2 - v(vcm) + v(xota_g.vref)
+if v(cmg_g) > (v(outp_g)+v(outn_g))/2 - v(vcm) + v(vref_g)
 let high = middle
 else
 let low = middle
@@ -117,7 +119,7 @@ repeat 22
 let middle = (low+high)/2
 alter vcmforce dc = $&middle
 op
-if v(xota_g.cmfb) > (v(outp_g)+v(outn_g))/2 - v(vcm) + v(xota_g.vref)
+if v(cmg_g) > (v(outp_g)+v(outn_g))/2 - v(vcm) + v(vref_g)
 let high = middle
 else
 let low = middle

@@ -22,9 +22,10 @@ Rpreb vddd pre_b 50
 * Each output drives the opposite input, so the differential output equals the input offset.
 * The CMFB sense node has no DC path; a tee sets it where the refresh leaves it in steady state.
 Xbias en ibias vdda vss bias
-Xota outn outp outp outn vcm c1 c1_b c2 c2_b pre pre_b en ibias vdda vss ota
+Xota outn outp outp outn vcm cmg vref en ibias vdda vss ota
+Xcmfb outp outn vcm cmg vref c1 c1_b c2 c2_b pre pre_b vdda vss cmfb
 Vcmforce cmforce 0 0.7
-Lcm cmforce xota.cmfb 1e9
+Lcm cmforce cmg 1e9
 Cwp outp vss 40f
 Cwn outn vss 40f
 
@@ -36,7 +37,7 @@ repeat 22
 let middle = (low+high)/2
 alter vcmforce dc = $&middle
 op
-if v(xota.cmfb) > (v(outp)+v(outn))/2 - v(vcm) + v(xota.vref)
+if v(cmg) > (v(outp)+v(outn))/2 - v(vcm) + v(vref)
 let high = middle
 else
 let low = middle

@@ -82,14 +82,4 @@ Xd26 vss vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 Xd27 vss vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 Xd28 vss vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 Xd29 vss vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
-* BOTTOM-PLATE PARASITIC
-* The MIM model has none. Estimate until extraction: metal3 plate of about 14 um x 14 um over
-* field at 12.4 aF/um2 plus fringe, 3.5 fF a unit.
-Cpar_sp bs_p vss 14.0f
-Cpar_fp bf_p vss 17.5f
-Cpar_hp hb_p vss 28.0f
-Cpar_sn bs_n vss 14.0f
-Cpar_fn bf_n vss 17.5f
-Cpar_hn hb_n vss 28.0f
 .ends mdac_caps

@@ -1,109 +1,92 @@
-"""Write benches/ota_loop.sp, the OTA loop-gain deck for the T, H and P networks."""
 import os
 
-MIM = "sky130_fd_pr__cap_mim_m3_1 w=12 l=12"
-NETS = [("t", "T network, Cs and Cf flipped around, Ch from the output to vcm"),
-        ("h", "H network, Ch closes the loop, Cs and Cf from the output to vcm"),
-        ("p", "P network, Cf closes the loop, Cs to the reference, Ch from the output to vcm"),
-        ("tx", "T network with Ch open, while the comparator fires"),
-        ("px", "P network with Ch open, while the comparator fires")]
+CONTROLS = ["smp", "scm", "stv", "con", "cso", "cfo", "rp", "rn", "htv", "hts", "ors", "c1", "c2", "pre"]
+
+# NETWORKS
+# Each network lists the array switches that are closed in its phase, as the phase generator drives them.
+NETWORKS = [
+    ("t", "T network in phi2, Cs and Cf flipped around, Ch from the output to vcm",
+     {"con", "cso", "cfo", "htv", "c2"}),
+    ("th", "T held through phi1 of cycle 1, CMFB refresh capacitors on the outputs",
+     {"con", "cso", "cfo", "htv", "c1"}),
+    ("h", "H network in phi1, Ch closes the loop, Cs and Cf from the output to vcm",
+     {"hts", "stv", "cso", "cfo", "c1"}),
+    ("p", "P network in phi2, Cf closes the loop, Cs to the reference, Ch from the output to vcm",
+     {"con", "cfo", "rp", "htv", "c2"}),
+    ("tx", "T network with Ch open while the comparator fires",
+     {"con", "cso", "cfo", "c2"}),
+    ("px", "P network with Ch open while the comparator fires",
+     {"con", "cfo", "rp", "c2"}),
+]
 
 
-def tg(name, a, b, on=True):
-    g, gb = ("vdda", "vss") if on else ("vss", "vdda")
-    return f"X{name} {a} {b} {g} {gb} vdda vss tgate"
-
-
-def side(net, s):
-    o = s
-    x, sm, top, csb, cfb, cht = (f"x{o}_{net}", f"sum{o}_{net}", f"top{o}_{net}", f"csb{o}_{net}", f"cfb{o}_{net}", f"cht{o}_{net}")
-    ref = "vrefp" if s == "p" else "vrefn"
-    lines = [f"XCS{o}_{net} {top} {csb} {MIM} m=4",
-             f"XCF{o}_{net} {top} {cfb} {MIM} m=5",
-             f"XCH{o}_{net} {cht} {x} {MIM} m=8"]
-    if net in ("t", "tx"):
-        lines += [tg(f"CON{o}_{net}", top, sm), tg(f"CSO{o}_{net}", csb, x), tg(f"CFO{o}_{net}", cfb, x),
-                  tg(f"HTV{o}_{net}", cht, "vcm", net == "t"), tg(f"STV{o}_{net}", top, "vcm", False),
-                  tg(f"HTS{o}_{net}", cht, sm, False)]
-    elif net == "h":
-        lines += [tg(f"HTS{o}_{net}", cht, sm), tg(f"STV{o}_{net}", top, "vcm"), tg(f"CSO{o}_{net}", csb, x),
-                  tg(f"CFO{o}_{net}", cfb, x), tg(f"CON{o}_{net}", top, sm, False),
-                  tg(f"HTV{o}_{net}", cht, "vcm", False)]
-    else:
-        lines += [tg(f"CON{o}_{net}", top, sm), tg(f"CFO{o}_{net}", cfb, x), tg(f"RP{o}_{net}", csb, ref),
-                  tg(f"HTV{o}_{net}", cht, "vcm", net == "p"), tg(f"STV{o}_{net}", top, "vcm", False),
-                  tg(f"CSO{o}_{net}", csb, x, False), tg(f"HTS{o}_{net}", cht, sm, False)]
-    lines.append(f"Lfb{o}_{net} {x} {sm} 1e9")
-    if net in ("tx", "px"):
-        lines.append(f"Lch{o}_{net} {cht} vcm 1e9")
-    lines += [tg(f"ORS{o}_{net}", sm, "vcm", False),
-              tg(f"ORO{o}_{net}", x, "vcm", False),
-              "* estimated bottom-plate, wire and comparator input loads",
-              f"Cbs{o}_{net} {csb} vss 20f",
-              f"Cbf{o}_{net} {cfb} vss 25f",
-              f"Cbh{o}_{net} {x} vss 40f",
-              f"Csw{o}_{net} {sm} vss 20f",
-              f"Cow{o}_{net} {x} vss 30f",
-              f"Ccmp{o}_{net} {x} vss 10f"]
+def network(name, label, closed):
+    high, low = f"hi_{name}", f"lo_{name}"
+    pins = []
+    for control in CONTROLS:
+        on = control in closed
+        pins += [high if on else low, low if on else high]
+    lines = [f"* {label.upper()}",
+             f"Rhi_{name} vddd {high} 50",
+             f"Rlo_{name} vss {low} 50",
+             f"Xbias_{name} en ibias_{name} vdda vss bias",
+             f"Vdd_{name} vdda vdda_{name} 0",
+             f"Xota_{name} sumn_{name} sump_{name} op_{name} on_{name} vcm cmg_{name} vref_{name} en ibias_{name}"
+             f" vdda_{name} vss ota",
+             f"Xarray_{name} vcm vcm vrefp vrefn vcm xp_{name} xn_{name} sump_{name} sumn_{name} cmfb_{name}"
+             f" vref_{name}",
+             "+ " + " ".join(pins[:22]),
+             "+ " + " ".join(pins[22:]) + " vdda vss mdac_array",
+             f"Xcmp_{name} xp_{name} xn_{name} cmpclk q_{name} qb_{name} vdda vss comparator",
+             f"Vinjp_{name} xp_{name} op_{name} dc 0 ac 0",
+             f"Vinjn_{name} xn_{name} on_{name} dc 0 ac 0",
+             f"Iinjp_{name} 0 xp_{name} dc 0 ac 0",
+             f"Iinjn_{name} 0 xn_{name} dc 0 ac 0",
+             f"Vcmprobe_{name} cmg_{name} cmfb_{name} dc 0 ac 0",
+             f"Icm_{name} 0 cmg_{name} dc 0 ac 0",
+             f"Lcm_{name} cmforce cmfb_{name} 1e9",
+             f"Lfbp_{name} xp_{name} sump_{name} 1e9",
+             f"Lfbn_{name} xn_{name} sumn_{name} 1e9"]
     return lines
 
 
-def network(net, label):
-    lines = [f"* {label.upper()}",
-             f"Xbias_{net} en ibias_{net} vdda vss bias",
-             f"Vdd_{net} vdda vdda_{net} 0",
-             f"Xota_{net} sumn_{net} sump_{net} op_{net} on_{net} vcm c1 c1_b c2 c2_b pre pre_b en ibias_{net} vdda_{net} vss ota",
-             f"Vinjp_{net} xp_{net} op_{net} dc 0 ac 0",
-             f"Vinjn_{net} xn_{net} on_{net} dc 0 ac 0",
-             f"Iinjp_{net} 0 xp_{net} dc 0 ac 0",
-             f"Iinjn_{net} 0 xn_{net} dc 0 ac 0",
-             f"Icm_{net} 0 xota_{net}.cmg dc 0 ac 0",
-             f"Lcm_{net} cmforce xota_{net}.cmfb 1e9"]
-    return lines + side(net, "p") + side(net, "n")
+deck = ["OTA differential and common-mode loop gain in the T, T-held, H, P and comparator-time networks",
+        "* Written by scripts/make_ota_loop.py. Edit the script, not this deck.",
+        "",
+        "* SUPPLIES AND REFERENCES",
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vddd}",
+        "Vvcm vcm_src 0 0.9",
+        "Rvcm vcm_src vcm 50",
+        "Cvcm vcm 0 100n",
+        "Vvrp vrefp_src 0 1.2",
+        "Rvrp vrefp_src vrefp 50",
+        "Cvrp vrefp 0 100n",
+        "Vvrn vrefn_src 0 0.6",
+        "Rvrn vrefn_src vrefn 50",
+        "Cvrn vrefn 0 100n",
+        "Vvss vss 0 0",
+        "",
+        "* ENABLE AND COMPARATOR CLOCK",
+        "Ren vddd en 50",
+        "Rcmpclk vss cmpclk 50",
+        "",
+        "* DC PATHS",
+        "* The CMFB sense node has no DC path. A 1 GH tee from cmforce sets it where the refresh leaves it",
+        "* in steady state (sense node = output common mode - vcm + CMFB reference) and is open above 1 Hz.",
+        "* Each summing node reaches DC through a 1 GH tee from its output, which stands for the charge",
+        "* the reset leaves. Ch's top plate in tx and px rests on the leakage of its open switches.",
+        "Vcmforce cmforce 0 0.7",
+        "",
+        "* PROBES",
+        "* Differential loop: zero-volt sources in series between the OTA and array outputs, current injected",
+        "* on the array side. Common-mode loop: a zero-volt source between the array's cmfb pin and the OTA's",
+        "* cmg pin, current injected at cmg. Both are read by Tian's double injection.",
+        ""]
+for name, label, closed in NETWORKS:
+    deck += network(name, label, closed) + [""]
 
-
-out = ["OTA differential and common-mode loop gain in the T, H, P and comparator-time networks",
-       "* Generated by scripts/make_ota_loop.py; edit the script, not this deck.", "",
-       "* SUPPLIES AND REFERENCES",
-       "Vdda vdda 0 {vdd}",
-       "Vddd vddd 0 {vddd}",
-       "Vvcm vcm_src 0 0.9",
-       "Rvcm vcm_src vcm 50",
-       "Cvcm vcm 0 100n",
-       "Vvrp vrefp_src 0 1.2",
-       "Rvrp vrefp_src vrefp 50",
-       "Cvrp vrefp 0 100n",
-       "Vvrn vrefn_src 0 0.6",
-       "Rvrn vrefn_src vrefn 50",
-       "Cvrn vrefn 0 100n",
-       "Vvss vss 0 0",
-       "",
-       "* CONTROLS",
-       "* The CMFB is held in its c1 state, with the refresh capacitors across the sense capacitors,",
-       "* which is the state the loops see while the OTA amplifies.",
-       "Ren vddd en 50",
-       "Rc1 vddd c1 50",
-       "Rc1b vss c1_b 50",
-       "Rc2 vss c2 50",
-       "Rc2b vddd c2_b 50",
-       "Rpre vss pre 50",
-       "Rpreb vddd pre_b 50",
-       "",
-       "* DC PATHS",
-       "* The CMFB sense node has no DC path. A 1 GH tee sets it where the refresh leaves it in steady",
-       "* state (sense node = output common mode - vcm + CMFB reference) and is open above 1 Hz.",
-       "* Each summing node, and Ch's floating top plate in the networks without Ch, reaches DC through",
-       "* a 1 GH tee, which stands for the charge the reset leaves.",
-       "Vcmforce cmforce 0 0.7",
-       "",
-       "* PROBES",
-       "* Differential loop: zero-volt sources in series at the OTA outputs with current injection on",
-       "* the network side. Common-mode loop: the OTA's zero-volt source between the CMFB capacitor node",
-       "* and the folding source gates with current injection at those gates. Both by Tian's double injection.",
-       ""]
-for net, label in NETS:
-    out += network(net, label) + [""]
-
+names = [name for name, _, _ in NETWORKS]
 control = [".control",
            "set num_threads=1",
            "save all",
@@ -115,7 +98,7 @@ control = [".control",
            "let middle = (low+high)/2",
            "alter vcmforce dc = $&middle",
            "op",
-           "if v(xota_t.cmfb) > (v(xp_t)+v(xn_t))/2 - v(vcm) + v(xota_t.vref)",
+           "if v(cmfb_t) > (v(xp_t)+v(xn_t))/2 - v(vcm) + v(vref_t)",
            "let high = middle",
            "else",
            "let low = middle",
@@ -127,31 +110,23 @@ control = [".control",
            "print ota_idd_ua",
            "",
            "* INJECTIONS"]
-runs = [[("vinjp", 1), ("vinjn", -1)], [("iinjp", 1), ("iinjn", -1)], [("@v.xota_{n}.vcmprobe[acmag]", 1)], [("icm", 1)]]
+runs = [[("vinjp", False), ("vinjn", True)], [("iinjp", False), ("iinjn", True)],
+        [("vcmprobe", False)], [("icm", False)]]
 for index, run in enumerate(runs):
-    for value in (None, 0):
-        if value is None:
-            for name, v in run:
-                for net, _ in NETS:
-                    target = name.format(n=net) if name.startswith("@") else f"{name}_{net}"
-                    if name.startswith("@"):
-                        control.append(f"alter {target} = {v}")
-                    else:
-                        control.append(f"alter {target} acmag = 1")
-                        if v < 0:
-                            control.append(f"alter {target} acphase = 180")
-            control.append("ac dec 40 10k 1g")
-            control.append(f"set run{index + 1} = $curplot")
-        else:
-            for name, v in run:
-                for net, _ in NETS:
-                    target = name.format(n=net) if name.startswith("@") else f"{name}_{net}"
-                    control.append(f"alter {target} = 0" if name.startswith("@") else f"alter {target} acmag = 0")
+    for source, inverted in run:
+        for name in names:
+            control.append(f"alter {source}_{name} acmag = 1")
+            if inverted:
+                control.append(f"alter {source}_{name} acphase = 180")
+    control += ["ac dec 40 10k 1g", f"set run{index + 1} = $curplot"]
+    for source, _ in run:
+        control += [f"alter {source}_{name} acmag = 0" for name in names]
+
 control += ["", "* LOOP GAINS"]
-for net, _ in NETS:
+for name in names:
     control += [
-        f"let tv = -({{$run1}}.v(op_{net})-{{$run1}}.v(on_{net}))/({{$run1}}.v(xp_{net})-{{$run1}}.v(xn_{net}))",
-        f"let id = ({{$run2}}.i(vinjp_{net})-{{$run2}}.i(vinjn_{net}))/2",
+        f"let tv = -({{$run1}}.v(op_{name})-{{$run1}}.v(on_{name}))/({{$run1}}.v(xp_{name})-{{$run1}}.v(xn_{name}))",
+        f"let id = ({{$run2}}.i(vinjp_{name})-{{$run2}}.i(vinjn_{name}))/2",
         "let ti = id/(1-id)",
         "let tdm = (tv*ti-1)/(tv+ti+2)",
         "let dm_db = db(tdm)",
@@ -160,8 +135,8 @@ for net, _ in NETS:
         "meas ac dm_phase find dm_ph at=dm_ugf",
         "let dm_pm_deg = 180+dm_phase",
         "let dm_ugf_mhz = dm_ugf/1e6",
-        f"let tv = -{{$run3}}.v(xota_{net}.cmfb)/{{$run3}}.v(xota_{net}.cmg)",
-        f"let id = {{$run4}}.i(v.xota_{net}.vcmprobe)",
+        f"let tv = -{{$run3}}.v(cmfb_{name})/{{$run3}}.v(cmg_{name})",
+        f"let id = {{$run4}}.i(vcmprobe_{name})",
         "let ti = id/(1-id)",
         "let tcm = (tv*ti-1)/(tv+ti+2)",
         "let cm_db = db(tcm)",
@@ -170,8 +145,11 @@ for net, _ in NETS:
         "meas ac cm_phase find cm_ph at=cm_ugf",
         "let cm_pm_deg = 180+cm_phase",
         "let cm_ugf_mhz = cm_ugf/1e6",
-        f"echo \"network {net}\"",
+        f"echo \"network {name}\"",
         "print dm_pm_deg cm_pm_deg dm_ugf_mhz cm_ugf_mhz",
     ]
 control += [".endc", ".end"]
-open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "ota_loop.sp"), "w").write("\n".join(out + control) + "\n")
+
+path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "ota_loop.sp")
+with open(path, "w") as deck_file:
+    deck_file.write("\n".join(deck + control) + "\n")
