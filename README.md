@@ -56,6 +56,10 @@ The runs:
 - R8: `.ci/run` in a clean clone, 2026-12-23, with an empty HOME, which runs `signoff run signoff/wimbex.toml` whole. It ran the code of commit 775b28d, which differs from the one that carries these notes only in documents, the plot script, the sequencer testbench, the benches kept outside sign-off with their make targets, and signoff/pending's open items. make test passed, the lock and the planted fault passed, and the verdict was SIGNOFF OPEN: 11 of 18 rows met, the seven others (the model, logic and flow rows) listed in signoff/pending. The spec check took 86 minutes and the whole script 87.
 - R9: `make cap-readout`, the capacitance of each capacitor of the array at tt, ss and ff (doc/datasheet.md). Cs is 1.035 pF at its smallest, at ff.
 
+## Changes not yet in a CI run
+
+The MDAC core is now drawn (scripts/draw_core.py, doc/plots/core_layout.png) and passes DRC, LVS and its planted layout fault in signoff/mdac_core.toml. The loop bench, the phase generator, the short offset bench and the back-to-back conversions changed after R8, and their figures come from single `signoff sim` runs on the schematic, not from a clean-clone CI run: adc_dc at tt gave β 1.7943, 0.40 LSB (0.076 LSB unrounded) and 0.188 mW; offset_mc gave 3σ of 22.9 mV over 30 samples at tt; the lowest loop margin is 68.1° (ss −20 °C); phase_order meets 0.67 ns break before make and a 314.1 ns amplify window at worst. signoff/pending lists what is still open.
+
 ## Quick start
 
 On a fresh machine of the project's kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under $PDK_ROOT and the signoff command on the PATH):

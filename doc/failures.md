@@ -87,3 +87,24 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 - Failure: one DC conversion gave three different records at a 0.5, 1 and 2 ns maximum step, and a fit of the residue map r_k = beta r_(k-1) - s_k R + c to the 1 ns trace left errors of 60 mV.
 - Cause: at the default relative tolerance of 1e-3, Newton stopped while the floating summing nodes still carried charge errors of the order of a millivolt, and at steps of 1 ns and more the decision latch settled in its other state while its gate was low.
 - Fix: the conversion decks run with reltol=1e-4 at a 1 ns maximum step. At 1 and 2 ns they then give the record of the 0.5 ns run and a fit residue under 1 mV; at 5 ns the latch still flips, so 1 ns leaves a factor of five.
+
+## Loop bench in the wrong CMFB state
+- Failure: ota_loop held the CMFB in its c1 state for every network, but T, P and the comparator-time networks run in phi2. In the right state the T network with Ch open fell to 62.9 deg at ss -20 C.
+- Cause: the bench tied c1 high and c2 low everywhere.
+- Fix: every network now uses the drawn leaves (ota and mdac_array) in the switch and CMFB state of its phase, and the OTA's output capacitors grew from 0.13 to 0.39 pF. The lowest margin is 68.1 deg (ss -20 C) and mdac_settle rose from 221 to 237 ns.
+
+## Slow phi2 ramp into a plain inverter
+- Failure: the RC ramp of phi2's late fall crossed a plain inverter slowly, so supply noise could chop phi2, and coarse steps flipped the decision latch.
+- Fix: a six-transistor Schmitt trigger on the ramp switches once (one crossing under a seeded 30 mV disturbance on vddd at every corner), and the MIM shrank to 13 um to keep the delay.
+
+## Core bench with the amplify phase cut short
+- Failure: the first core_settle deck gave 2990 ns, because P1 ended at its normal edge and the held residue then drifted with every switch open.
+- Fix: the generator holds the last phi2 of the deck to the end of the run. The deck then gives 239 ns at ss -20 C for the 0.533 V step.
+
+## Co-simulation reused in a second transient
+- Failure: adc_pd with three transients in one deck stopped at the second one, because the Icarus image of the sequencer cannot be run twice in one ngspice process.
+- Fix: the clock-stopped cases are decks of their own (adc_pd_high, adc_pd_low, rst_latch_high).
+
+## Truncation-error steps alone in phase_order
+- Failure: with a 5 ns ceiling and no forced points the bench merged edges and reported a break before make of -0.049 ns.
+- Fix: a pacing source forces 0.1 ns steps in windows around each clock edge; the deck takes about 4 minutes a corner and matches the 0.1 ns reference within 11 ps.
