@@ -15,7 +15,8 @@ SETTLE_HOLD = 3000.0
 
 # EDGE TIMES
 # Switch-control edges at the driver outputs, in ns after the clock's rising (R) or falling (F) edge at the pin,
-# typed in from phase_order at tt (benches/long/long.toml, run R10). A control that follows phi1 rises on "p1"
+# typed in from phase_order at tt (`signoff sim benches/long/long.toml phase_order --corner tt`, final phase
+# generator). A control that follows phi1 rises on "p1"
 # after R and falls after F; "p1e" is the early phi1 of the top plates, "p2e" the phi2 of Ch's top plate,
 # which opens early at the end of P.
 EDGES = {

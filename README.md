@@ -58,7 +58,7 @@ The runs:
 
 ## Changes not yet in a CI run
 
-The MDAC core is now drawn (scripts/draw_core.py, doc/plots/core_layout.png) and passes DRC, LVS and its planted layout fault in signoff/mdac_core.toml. The loop bench, the phase generator, the short offset bench and the back-to-back conversions changed after R8, and their figures come from single `signoff sim` runs on the schematic, not from a clean-clone CI run: adc_dc at tt gave β 1.7943, 0.40 LSB (0.076 LSB unrounded) and 0.188 mW; offset_mc gave 3σ of 22.9 mV over 30 samples at tt; the lowest loop margin is 68.1° (ss −20 °C); phase_order meets 0.67 ns break before make and a 314.1 ns amplify window at worst. signoff/pending lists what is still open.
+The MDAC core is now drawn (scripts/draw_core.py, doc/plots/core_layout.png) and passes DRC, LVS and its planted layout fault in signoff/mdac_core.toml. The loop bench, the phase generator, the short offset bench and the back-to-back conversions changed after R8, and their figures come from single `signoff sim` runs on the schematic, not from a clean-clone CI run: adc_dc at tt gave β 1.7943, 0.40 LSB (0.076 LSB unrounded) and 0.188 mW; offset_mc gave 3σ of 22.9 mV over 30 samples at tt with estimated edge times, before the measured ones were typed in (not rerun since); the lowest loop margin is 68.1° (ss −20 °C); phase_order meets 0.67 ns break before make and a 314.1 ns amplify window at worst. signoff/pending lists what is still open.
 
 ## Quick start
 
