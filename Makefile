@@ -5,7 +5,7 @@ BENCH ?= adc_dc
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout benches clean
+.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout crossings benches clean
 
 all: sim layout test
 
@@ -58,3 +58,11 @@ cap-readout:
 
 phase-order:
 	for corner in tt ss ff a17_d19 a19_d17; do $(SIGNOFF) sim benches/long/long.toml phase_order --corner $$corner --out build/long_$$corner; done
+
+# Shortest benches at the corner crossings
+crossings: sim
+	$(PYTHON) scripts/crossings.py
+
+dc-mismatch: sim layout
+	$(SIGNOFF) sim benches/long/mismatch.toml adc_dc --corner tt --out $(BUILD)/dc_mismatch
+	grep -h '^beta\|^error_lsb\|^fit_error_lsb\|^# estimation' $(BUILD)/dc_mismatch/spec/adc_dc/*/command.log

@@ -22,17 +22,22 @@ WAKE_DELAY_NS = 5000.0
 # offset and the gain open six time constants after en.
 SETTLED_DELAY_NS = 30000.0
 STEP_NS = 1.0
+# Between the wake-up conversion (or the end of pre) and the settled conversions only the reference pins move, so
+# the clock stops low there and the macro idles with its switches still. It runs again a few periods before the
+# cycle that takes start.
+PRE_PERIODS = 8
+IDLE_PERIODS = 4
 
 # TRANSIENTS
 # Each transient wakes the macro once. Its wake-up conversion, if any, opens 5.04 us after en, and the settled
 # conversions follow back to back at 100 kS/s from 30.04 us. Entries are (name, input, cal, force_val).
 TRANSIENTS = [
     ("train0", ("wake0", WAKE_INPUTS_V[0], 0, 0),
-     [("est0", 0.0, 1, 0), ("est1", 0.0, 1, 1), ("dc0", DC_INPUTS_V[0], 0, 0), ("dc1", DC_INPUTS_V[1], 0, 0)]),
+     [("est0", 0.0, 1, 0), ("est1", 0.0, 1, 1), ("dc0", DC_INPUTS_V[0], 0, 0)]),
     ("train1", ("wake1", WAKE_INPUTS_V[1], 0, 0),
-     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (2, 3, 4)]),
+     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (1, 2, 3)]),
     ("train2", None,
-     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (5, 6, 7)]),
+     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (4, 5, 6, 7)]),
 ]
 
 
@@ -65,6 +70,23 @@ def steps(initial, changes):
         if value != level:
             points += [(time, level), (time + 1.0, value)]
             level = value
+    return points
+
+
+def clock(plan, vddd):
+    """Rising-edge indices at which the clock runs: through pre or the wake-up conversion, and from a few periods
+    before the settled conversions to the end."""
+    wake = [opening for (label, _, _, _), opening in plan if label.startswith("wake")]
+    settled = [opening for (label, _, _, _), opening in plan if not label.startswith("wake")]
+    first_stop = wake[0] + CYCLES + 1 if wake else PRE_PERIODS
+    resume = settled[0] - 1 - IDLE_PERIODS
+    last = plan[-1][1] + CYCLES + 1
+    running = list(range(0, first_stop + 1)) + list(range(max(resume, first_stop + 1), last + 1))
+    points = [(0.0, 0)]
+    for index in running:
+        rise = edge(index)
+        fall = rise + PERIOD_NS / 2
+        points += [(rise - 0.5, 0), (rise + 0.5, vddd), (fall - 0.5, vddd), (fall + 0.5, 0)]
     return points
 
 
@@ -127,7 +149,7 @@ def deck(name, plan, vddd, header, netlist, vvp):
 .option klu reltol=1e-4
 
 * CLOCK
-Vclk clk_src 0 pulse(0 {vddd} {FIRST_EDGE_NS - 0.5}n 1n 1n {PERIOD_NS / 2 - 1}n {PERIOD_NS}n)
+Vclk clk_src 0 pwl({pwl(clock(plan, vddd))})
 
 {sources(plan, vddd)}
 
@@ -234,6 +256,7 @@ def main():
     print(f"error_lsb = {error:.4f}")
     print(f"fit_error_lsb = {fit_error:.4f}")
     print(f"wake_error_lsb = {max(wake):.4f}")
+    print(f"offset_lsb = {zero * gain:.3f}")
     print(f"power_mw = {1e3 * sum(power) / len(power):.5f}")
     return 0
 

@@ -224,3 +224,113 @@ The change of finding 21 was read against the specification and the plan in a se
      - minor
      - Kept. Power-down with the clock stopped high and stopped low is listed as open.
      - adc_pd (clock running); open item powerdown_clock_stopped
+
+Review of the first build
+-------------------------
+
+A reviewer who had no part in the design read the landed netlists, benches and logic against the specification, beside the results of one clean-clone CI run. The review was done by reading, except B1, which was measured with the landed loop deck edited to hold the CMFB in φ2. The repairs were then built and run as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The loop bench held the CMFB in the wrong phase
+     - ota_loop tied c1 high and c2 low in every network, but T, P and the comparator-time networks run in φ2, where the refresh capacitors sit between vcm and the CMFB reference. The bench hung about 0.15 pF behind two switches on each output and counted the φ2 sense capacitance twice. With c2 held, the lowest differential margin fell from 66.1° to 61.0° at ss −20 °C.
+     - serious
+     - Each network of ota_loop runs in the CMFB state of its phase (c2 for T, P and the comparator-time networks, c1 for H and a T-held copy), on the drawn leaves with the probes at their pins. The OTA output floor grew from 0.13 to 0.39 pF a side.
+     - mdac_phase_margin, ota_stability and cmfb_stability rows (ota_loop) at every corner on the extracted leaves. ``signoff sim signoff/wimbex.toml ota_loop --corner ss`` on the extracted leaves gave 67.97° lowest differential margin at −20 °C and 87.4° common mode.
+   * - B2
+     - The wake row had no settled reference
+     - The estimation pair and the DC runs opened 6.29 µs after en and the wake runs 5.04 µs after, so the row read only the change between them, and an error that decays with the 5 µs time constant of the reference pins was under-read 4.5 times.
+     - moderate
+     - adc_dc converts back to back at 100 kS/s from 30.04 µs after en, in three long transients, and judges the two wake runs (5.04 µs after en) against β, offset and gain from those conversions.
+     - conversion_typical, dc_linearity, wake_conversion and power rows (adc_dc) at every corner
+   * - B3
+     - The settling benches did not take the largest step
+     - b1 forced to 0 on a shorted input steps the residue by 0.48 V; a residue at the edge of the redundancy window steps 0.533 V.
+     - minor
+     - core_settle starts from −0.066 V with b1 forced to 1 (0.528 V step); mdac_settle forces b1 to 1, the largest step that the whole macro can be made to take from a pin.
+     - core_settling row (core_settle, extracted core, ss at −20 and 85 °C) and mdac_settling row (mdac_settle). ``signoff sim signoff/mdac_core.toml core_settle --corner ss`` gave 259.5 ns at −20 °C and 227.4 ns at 85 °C against 310 ns.
+   * - B4
+     - The offset bench read another comparator
+     - offset_mc added the macro's c/(β − 1) to the threshold of a second comparator instance, which draws its own mismatch and sees a 1 kΩ and 2.4 pF source instead of the OTA output and its kickback.
+     - moderate
+     - offset_mc drives the core alone through the kit's buf/inv drivers from PWL at the edge times of phase_order at tt, runs S, T and P1 to P7 from a settled start, fits β and c, and bisects the threshold of the comparator that loads the core's outputs.
+     - offset row (offset_mc), 30 mismatch samples at tt
+   * - B5
+     - A 21 to 29 ns RC ramp drove a plain inverter
+     - Supply noise on the ramp can make several crossings and chop φ2 on silicon, and in simulation the edge made the decision latch flip at coarse steps (finding 20).
+     - moderate
+     - A Schmitt trigger reads the ramp and a buf_2 drives φ2, so the late edge is fast and switches once.
+     - phase_phi2_single_edge row (phase_order with a seeded ±30 mV disturbance on vddd over the ramp) at every corner; the conversion record at 2 and 5 ns steps, run outside CI (doc/failures.md)
+
+Review of the changed plan
+--------------------------
+
+The plan with the repairs above (the core split into two leaves, the later early φ2, the Schmitt trigger on the φ2 ramp, the latch clear from en and rst_n, and 0.5 ns break before make) was read against the specification by a reviewer given only those two documents, by hand analysis and short scripts of the equations, with no simulation. It found no way to break the kickback protection of Ch or the Schmitt trigger's single switching under supply noise, and its scripted residue map of 492 cases (β 1.70 to 1.80, offset ±67 mV) always gave one root of e(β) in (1.5, 2.0). Its findings and what was done with them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - rst_n low with en high leaves no precharge on release
+     - With rst_n low every signal switch opens, so the OTA runs open loop in differential mode. On release the sequencer idles (the OTA reset with the CMFB refresh), but pre does not run again, and no run shows a conversion right after rst_n is released. The reviewer's other cases (the clock stopped in power-down, an en pulse shorter than a half period, en rising near a clock edge) are handled by the asynchronous clear of pre and of the sequencer from en and their release through two flops (findings 23 and 24).
+     - moderate
+     - Not changed yet. A conversion started on the first edge that takes start after rst_n is released is listed as open.
+     - open item rst_n_release_conversion
+   * - 27
+     - The late fall of φ2 runs on passives and the comparator clock on gate delays
+     - At slow gates with low resistance and capacitance, or fast gates with high, the two may not track, and the reviewer's assumed spreads leave 1.8 ns where the plan asks 10 ns.
+     - moderate
+     - The margin is measured, not derived: phase_comparator_to_phi2_fall is a row at every corner, and phase_order runs at the crossings of slow process with low passives and fast process with high passives.
+     - phase_comparator_to_phi2_fall row (phase_order); make crossings (doc/datasheet.md)
+   * - 28
+     - The loop bench lists no reset network
+     - The reviewer took the OTA reset for a unity-gain connection, where the loop would cross over about 14 times higher than in P.
+     - moderate
+     - No change. The reset ties the outputs and the summing nodes to vcm through transmission gates (the ors switches of the array), so no differential loop closes in reset, and the common-mode loop sees its outputs held to vcm by those switches. This was read from the netlist, not simulated. ota_loop keeps the T, T-held, H, P and comparator-time networks, the ones in which a loop closes.
+     - mdac_phase_margin, ota_stability and cmfb_stability rows (ota_loop)
+   * - 29
+     - Switch drivers and bias controls run on vddd while the switches and the OTA sit on vdda
+     - At vdda 1.9 V and vddd 1.7 V a vddd-high off level leaves −0.2 V on a vdda PMOS gate, about 145 times more subthreshold current at 85 °C.
+     - moderate
+     - No change needed by this run: power-down at ff with vddd at 1.7 V and vdda at 1.9 V draws 0.20 µA with the clock running, stopped high and stopped low. Supplies outside 1.7 to 1.9 V (vddd down while vdda is up) are outside the specification's range.
+     - ``signoff sim signoff/wimbex.toml adc_pd adc_pd_high adc_pd_low --corner ff --at vddd=1.7``, run outside CI
+   * - 30
+     - The amplify window assumes an exact 50 % clock
+     - With a 49.5 % low time the window shrinks by about 3 ns.
+     - minor
+     - The window is measured by phase_order (at least 313 ns at every corner), and the datasheet asks for each clock half period to be at least 311.5 ns.
+     - phase_amplify_window row (phase_order)
+   * - 31
+     - The break-before-make rule was written backwards
+     - The plan's sentence had the later switch opening before the earlier closes.
+     - minor
+     - Restated in the plan. The row measures from one switch's off to the other's on at half vddd, at least 0.5 ns.
+     - phase_break_before_make row (phase_order)
+   * - 32
+     - With start held high the first conversion starts when pre falls
+     - pre lasts four periods, so a held start begins a conversion 2.5 µs after en, before the 5 µs that the wake-up row covers.
+     - minor
+     - Kept. The datasheet says that only a conversion started at least 5 µs after en rises meets the DC row.
+     - sequencer testbench (start held high)
+   * - 33
+     - The plan said only H is shortened by the late φ2 fall
+     - S and the OTA reset follow the same late fall, so the sampling phase is shortened too.
+     - minor
+     - Restated in the plan. The input settles through 1 kΩ and the sampling switches into 2.7 pF in a few nanoseconds, far inside the shortened S.
+     - dc_linearity row (adc_dc)

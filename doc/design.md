@@ -16,6 +16,10 @@ Cs and Cf share one top-plate node on each side, which is switched either to vcm
 
 In the amplify phase (P) the residue becomes r = β v − s (β − 1)(vrefp − vrefn) with β = 1 + Cs/Cf ≈ 1.8 and s = ±1 from the last decision. The redundancy window is ±67 mV around the zero threshold.
 
+## Partition of the core
+
+The MDAC core is drawn as two leaf cells that its top level abuts: the OTA with its bias mirrors, output load floor and CMFB amplifier (ota), and the capacitor and switch array with the CMFB switched capacitors and their precharge switches (mdac_array). The differential and the common-mode loops both close through pins that the top level joins, so the loop-gain bench breaks them there on the extracted netlist. The OTA outputs carry a 0.39 pF MIM floor each, which keeps the differential phase margin in the networks where only Cs and Cf load the output.
+
 ## Phases
 
 Cycle n starts on the clock's rising edge. φ1 follows clock high and φ2 clock low.
@@ -31,21 +35,21 @@ Idle is the OTA reset in both phases with the common-mode refresh running. A sta
 
 The phase generator makes early and late versions of both phases:
 
-- P2E, the early φ2, falls within about 0.5 ns of the rising clock edge. Ch's top-plate switch to vcm opens on it, so Ch samples the residue first.
-- The comparator clock rises after P2E has fallen. The comparator therefore fires while Cs and Cf still close the loop and after Ch has been isolated, so its kickback is not sampled onto Ch.
-- P2 falls at least 10 ns after the comparator clock rises, and φ1 rises a non-overlap gap later. Cs moves from the reference onto the output at the start of H only after the comparator has decided. Only H is shortened by this. The long fall comes from a res_high_po and MIM RC behind an inverter, about 20 ns at ff and 29 ns at ss, and a buffer squares the stretched edge before any gate reads it.
+- P2E, the early φ2, falls about 4.5 ns after the rising clock edge (ten delay cells at tt). Ch's top-plate switch to vcm opens on it, so Ch samples the residue first. The delay moves the end of P, not its start, and gives the amplify window its margin of at least 313 ns at every corner.
+- The comparator clock rises about 1.3 ns after P2E has fallen. The comparator therefore fires while Cs and Cf still close the loop and after Ch has been isolated, so its kickback is not sampled onto Ch.
+- P2 falls at least 10 ns after the comparator clock rises, and φ1 rises a non-overlap gap later. Cs moves from the reference onto the output at the start of H only after the comparator has decided. The φ1 phases that follow (S, H and the OTA reset) are shortened by the same amount. The delay is a res_high_po and MIM RC behind an inverter. A Schmitt trigger reads the ramp, so the late edge is fast, switches once under supply noise on the ramp and does not depend on the simulator's time step.
 - The decision latch opens one delay cell after φ1, so the reference select moves only after the top plates have left the summing node.
-- P1E falls shortly after the falling clock edge and P1 about 0.5 ns later, so the top plates of Cs and Cf are opened before their bottom plates (bottom-plate sampling). φ2 rises less than 2 ns after P1 falls, so P lasts at least 310 ns.
+- P1E falls shortly after the falling clock edge and P1 about 0.5 ns later, so the top plates of Cs and Cf are opened before their bottom plates (bottom-plate sampling). φ2 rises less than 2 ns after P1 falls. Of two switches on one node, the one that opens does so at least 0.5 ns before the other closes.
 
 The decision passes a latch that is transparent only while φ1 is high, through a force multiplexer that substitutes force_val for b1 in estimation. The latch output steers the Cs reference switches and is what the sequencer records.
 
 ## Retiming of the mode enables
 
-The sequencer updates the φ2 enables on the rising edge and the φ1 enables on the falling edge. Inside the phase generator the φ2 enables pass a latch open while φ1 is high, and the φ1 enables a latch open while φ2 is high. Launching the φ1 enables from the falling edge keeps them still while φ2 closes late, about 10 ns after the rising edge. The T-held connection of the top plates to the summing node is driven from the φ1 latch output directly, so it stays closed without a glitch from the φ2 of cycle 0 into the φ1 of cycle 1.
+The sequencer updates the φ2 enables on the rising edge and the φ1 enables on the falling edge. Inside the phase generator the φ2 enables pass a latch open while φ1 is high, and the φ1 enables a latch open while φ2 is high. Launching the φ1 enables from the falling edge keeps them still while φ2 closes late, some tens of nanoseconds after the rising edge. The T-held connection of the top plates to the summing node is driven from the φ1 latch output directly, so it stays closed without a glitch from the φ2 of cycle 0 into the φ1 of cycle 1.
 
 ## Power-down and wake-up
 
-With en low the bias stops every current, the OTA's bias gates go to their off rails, the comparator clock is held low and every signal switch is open: every latch of the phase generator (the eight enable latches and the decision latch) is a resettable latch cleared from the en pin itself, so the switches open without a clock edge and without the sequencer, and the power-up operating point has no path from the reference pins through the array. The sequencer is held in reset with pre high. While pre is high, static switches hold the OTA outputs and both plates of every CMFB capacitor at vcm and at the CMFB reference. pre stays high for four clock periods after en rises, and start is ignored until it falls. A conversion started 5 µs after en rises meets the DC row.
+With en low the bias stops every current, the OTA's bias gates go to their off rails, the comparator clock is held low and every signal switch is open: every latch of the phase generator (the eight enable latches and the decision latch) is a resettable latch cleared while en or rst_n is low, straight from the pins, so the switches open without a clock edge and without the sequencer, and the power-up operating point has no path from the reference pins through the array. The sequencer is held in reset with pre high. While pre is high, static switches hold the OTA outputs and both plates of every CMFB capacitor at vcm and at the CMFB reference. pre stays high for four clock periods after en rises, and start is ignored until it falls. A conversion started 5 µs after en rises meets the DC row.
 
 ## Estimation and decoding
 

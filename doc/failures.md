@@ -108,3 +108,17 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 ## Truncation-error steps alone in phase_order
 - Failure: with a 5 ns ceiling and no forced points the bench merged edges and reported a break before make of -0.049 ns.
 - Fix: a pacing source forces 0.1 ns steps in windows around each clock edge; the deck takes about 4 minutes a corner and matches the 0.1 ns reference within 11 ps.
+
+## Whole-macro conversions past the sign-off time limit
+- Failure: the clean-clone CI run after the core split stopped adc_dc at tt after 45 minutes with no figure, so the DC, wake, power and agreement rows had no value and the run took 64 minutes.
+- Cause: each corner ran three transients of 61 to 71 us with the clock running throughout, and the three corners' nine ngspice runs shared the eight cores with the rest of sign-off. One such transient took about an hour under that load.
+- Fix: the clock stops low between the wake-up conversion (or the end of pre) and a few periods before the settled conversions, where only the reference pins move. A stopped period costs a third of the time points of a clocked one.
+
+## Coarse steps with the Schmitt-squared phi2
+- Failure: with the Schmitt trigger on the phi2 ramp, the estimation pair at tt gave beta 1.7347 at 5 ns and 1.7341 at 10 ns against 1.79428 at 1 and 2 ns, and the DC conversions decoded 0.12 (in units of x) away from the 1 ns run.
+- Cause: not traced to one node. The Schmitt trigger removed the slow edge of finding 20, so the failure at 5 ns is another event between coarse time points.
+- Fix: none needed; the decks keep the 1 ns step. 2 ns gave the 1 ns records exactly, while 4 ns gave beta 1.79054 on the estimation pair, so 2 ns has no factor of two in hand and 1 ns is kept.
+
+## Tolerances tried for speed
+- Failure: the estimation pair at tt with reltol=1e-3 at a 1 ns step gave beta 1.74918 against 1.79428, so the default tolerance is still out (finding 22).
+- Measured on one estimation-pair transient at tt (two conversions from 30 us after en, the clock stopped in between): trtol=20 held both records and took 11 % less CPU, reltol=3e-4 held them and took 23 % less, and method=gear was slower. Neither tolerance was tried at twice its value, so neither is taken.
