@@ -66,3 +66,6 @@ crossings: sim
 dc-mismatch: sim layout
 	$(SIGNOFF) sim benches/long/mismatch.toml adc_dc --corner tt --out $(BUILD)/dc_mismatch
 	grep -h '^beta\|^error_lsb\|^fit_error_lsb\|^# estimation' $(BUILD)/dc_mismatch/spec/adc_dc/*/command.log
+
+idle-drift: sim layout
+	$(SIGNOFF) sim benches/long/idle.toml idle_drift --corner ff --out $(BUILD)/idle_drift

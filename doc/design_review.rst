@@ -101,7 +101,7 @@ Second review of the plan
      - 1 pA over 100 ms at 85 °C moves a 0.2 pF CMFB capacitor by 0.5 V before the next start.
      - moderate
      - Idle is the OTA reset in both phases with the CMFB refresh running.
-     - sequencer testbench (idle enables); a conversion after drifted CMFB charge, pending
+     - sequencer testbench (idle enables); make idle-drift, run outside CI: the CMFB node is about 1.5 pF with the folding-source gates, so 100 ms at ff drifts it by 36 mV (clock stopped high) and 18 mV (stopped low), and the first conversion after the restart moves by 1.02 and 0.49 LSB. The stopped-high case misses the project's 1 LSB and is listed.
    * - 13
      - Comparator kickback is sampled onto Ch
      - About 1 mV of decision-dependent kickback gives steps of about 1 LSB after decoding, costing about 2 dB of SNDR.

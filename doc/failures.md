@@ -122,3 +122,9 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 ## Tolerances tried for speed
 - Failure: the estimation pair at tt with reltol=1e-3 at a 1 ns step gave beta 1.74918 against 1.79428, so the default tolerance is still out (finding 22).
 - Measured on one estimation-pair transient at tt (two conversions from 30 us after en, the clock stopped in between): trtol=20 held both records and took 11 % less CPU, reltol=3e-4 held them and took 23 % less, and method=gear was slower. Neither tolerance was tried at twice its value, so neither is taken.
+
+## First conversion after a stopped-clock idle
+- Failure: at ff, with the clock stopped high for 100 ms and start taken on the first edge after the restart, the first conversion of a 0.55 V input came out 1.02 LSB from the settled one (code 979 against 980), over the 1 LSB that the project allows for it.
+- Cause: with the clock stopped high the closed c1 switches join the refresh capacitors to the CMFB node, and their junction leakage drifts it by 36 mV in 100 ms. Only two refresh phases run before T, and each removes about 17 % of the error, so the output common mode is 180 mV low at the end of T. The same bench with the node at its refreshed voltage gives identical records.
+- Fix: not done. Starting four periods after the restart gives 0.49 LSB. The datasheet asks for four running clock periods before start after a stopped-clock idle, and the row stays listed in signoff/pending.
+
