@@ -27,38 +27,45 @@ The design is described in doc/design.md, the review findings in doc/design_revi
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). The model rows wait for the real-number model and stand in signoff/pending.
+The MDAC core's two leaves (ota and mdac_array) are drawn, and every bench that holds the core simulates their capacitance extraction. The comparator, the bias generator, the phase generator and the switch drivers are simulated from their schematics. signoff labels a figure "schematic" when any cell of its bench is a schematic, so the Source column below says which parts were extracted. The model rows wait for the real-number model and stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | schematic | R8 |
-| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | schematic | R8 |
-| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | schematic | R8 |
-| power | ≤ 0.5 mW | 0.188 mW | tt | schematic | R8 |
-| powerdown_current | ≤ 2 µA | 0.20 µA | ff | schematic | R8 |
-| mdac_settling | ≤ 310 ns | 221 ns (−20 °C), 193 ns (85 °C) | ss | schematic | R8 |
-| mdac_phase_margin | ≥ 60° | 66.1° (−20 °C), 68.9° (85 °C) | ss | schematic | R8 |
-| ota_stability | ≥ 60° | 70.3° / 66.1° / 71.0° | tt / ss / ff | schematic | R8 |
-| cmfb_stability | ≥ 60° | 78.4° / 74.2° / 81.1° | tt / ss / ff | schematic | R8 |
-| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | schematic | R8 |
-| offset_3sigma | ±40 mV | 30 samples: −16.4 to +6.3 mV, mean −3.3 mV, σ 5.8 mV, mean − 3σ = −20.6 mV, mean + 3σ = +14.0 mV | tt | schematic | R8 |
+| conversion_typical | ≤ 2 LSB | not measured: adc_dc timed out | tt | extracted core | R10 |
+| dc_linearity | ≤ 2 LSB | not measured: adc_dc timed out | tt / ss / ff | extracted core | R10 |
+| wake_conversion | ≤ 2 LSB | not measured: adc_dc timed out | tt / ss / ff | extracted core | R10 |
+| power | ≤ 0.5 mW | not measured: adc_dc timed out | tt | extracted core | R10 |
+| powerdown_current | ≤ 2 µA | 0.20 µA | ff | schematic | R10 |
+| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.20 µA, 0.20 µA | ff | schematic | R10 |
+| mdac_settling | ≤ 310 ns | 253.0 ns (−20 °C), 223.9 ns (85 °C) | ss | extracted core, schematic phase generator | R10 |
+| mdac_phase_margin | ≥ 60° | 67.97° (−20 °C), 69.64° (85 °C) | ss | extracted core | R10 |
+| ota_stability | ≥ 60° | 70.26° / 67.97° / 70.87° | tt / ss / ff | extracted core | R10 |
+| cmfb_stability | ≥ 60° | 88.48° / 87.42° / 89.27° | tt / ss / ff | extracted core | R10 |
+| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | schematic | R10 |
+| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −28.5 mV, mean + 3σ = +27.9 mV | tt | extracted core, schematic comparator | R10 |
+| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic | R10 |
+| phase_break_before_make | ≥ 0.5 ns | 0.668 ns (ff), 1.151 ns (ss); tt timed out | tt / ss / ff | schematic | R10 |
+| phase_amplify_window | ≥ 313 ns | 314.1 ns (ff), 315.3 ns (ss); tt timed out | tt / ss / ff | schematic | R10 |
+| phase_gap_phi2 | ≤ 2 ns | 0.841 ns (ff), 1.498 ns (ss); tt timed out | tt / ss / ff | schematic | R10 |
+| phase_comparator_to_phi2_fall | ≥ 10 ns | 19.48 ns (ff), 33.76 ns (ss); tt timed out | tt / ss / ff | schematic | R10 |
+| phase_phi2_single_edge | 1 | 1 (ff, ss); tt timed out | tt / ss / ff | schematic | R10 |
+| core_settling (mdac_core) | ≤ 310 ns | 259.5 ns (−20 °C), 227.4 ns (85 °C), listed because the comparator load and the bias are schematics | ss | extracted core | R10 |
 | model_sndr | ≥ 58.5 dB | not built | every corner | model | pending |
 | model_sndr_hot (stretch) | ≥ 60 dB | not built | 85 °C | model | pending |
 | model_agreement | ≤ 1 LSB | not built | every corner | model | pending |
 | logic_bench, logic_reset | 0 | not wired into sign-off | tt | Icarus | pending |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, 0 | not built | tt | flow | pending |
 
-The estimated β is 1.7943 (tt), 1.7961 (ss) and 1.7954 (ff). At every corner the eight DC inputs −0.57 to +0.55 V give the codes 26, 162, 299, 435, 572, 708, 845 and 981 against the ideal 25.6 to 981.3, and the two conversions started 5.04 µs after en give the records of the DC conversions at the same inputs (doc/plots/dc_error.png, made by `make plots` from R8).
+The last whole-macro conversions that finished are those of the schematic core before it was drawn (R8 and single runs after it): β 1.7943 at tt, 0.40 LSB at every corner. On the schematic core with the clock stopped between the wake-up and the settled conversions, the estimation pair at tt gave β 1.79428 at both a 1 and a 2 ns step (run outside CI, doc/failures.md). No conversion of the extracted core has finished yet.
 
 The runs:
 
-- R7: `make phase-order`, the phase-generator ordering bench at tt, ss and ff and at tt with vdda and vddd at opposite ends of their range, both ways. Its figures are in doc/datasheet.md.
-- R8: `.ci/run` in a clean clone, 2026-12-23, with an empty HOME, which runs `signoff run signoff/wimbex.toml` whole. It ran the code of commit 775b28d, which differs from the one that carries these notes only in documents, the plot script, the sequencer testbench, the benches kept outside sign-off with their make targets, and signoff/pending's open items. make test passed, the lock and the planted fault passed, and the verdict was SIGNOFF OPEN: 11 of 18 rows met, the seven others (the model, logic and flow rows) listed in signoff/pending. The spec check took 86 minutes and the whole script 87.
-- R9: `make cap-readout`, the capacitance of each capacitor of the array at tt, ss and ff (doc/datasheet.md). Cs is 1.035 pF at its smallest, at ff.
-
-## Changes not yet in a CI run
-
-The MDAC core is now drawn (scripts/draw_core.py, doc/plots/core_layout.png) and passes DRC, LVS and its planted layout fault in signoff/mdac_core.toml. The loop bench, the phase generator, the short offset bench and the back-to-back conversions changed after R8, and their figures come from single `signoff sim` runs on the schematic, not from a clean-clone CI run: adc_dc at tt gave β 1.7943, 0.40 LSB (0.076 LSB unrounded) and 0.188 mW; offset_mc gave 3σ of 22.9 mV over 30 samples at tt with estimated edge times, before the measured ones were typed in (not rerun since); the lowest loop margin is 68.1° (ss −20 °C); phase_order meets 0.67 ns break before make and a 314.1 ns amplify window at worst. signoff/pending lists what is still open.
+- R7: `make phase-order` (doc/datasheet.md).
+- R8: `.ci/run` in a clean clone of commit 775b28d, before the core was drawn; SIGNOFF OPEN in 87 minutes.
+- R9: `make cap-readout` (doc/datasheet.md).
+- R10: `.ci/run` in a clean clone of commit 9e16f85 on 2026-12-23 with an empty HOME, in a folder beside the shared lock. It differs from the commit that carries these notes in documents, signoff/pending and the time limits of adc_dc (90 to 115 minutes) and phase_order (15 to 30 minutes). make test passed (855 and 67 sequencer checks, 24 pytest tests). signoff/mdac_core.toml ended SIGNOFF OPEN: DRC in both decks, LVS, extraction and the planted layout fault passed, and core_settling is listed. signoff/wimbex.toml ended SIGNOFF FAIL: the three adc_dc commands had not finished after 90 minutes, each of their nine transients at 42 CPU minutes, and phase_order at tt had not finished after 15 minutes. For 17 of its 94 minutes a `make dc-mismatch` run with nine more transients shared the cores, and was then stopped, so both time-outs were reached under more load than CI has. The whole script took 94 minutes.
+- R11: `make crossings` on 2026-12-23, on the cells of R10 (doc/tables/crossings.md): no miss.
+- R12: `signoff sim benches/long/idle.toml idle_drift --corner ff` (the make idle-drift target) on the cells of R10.
 
 ## Quick start
 
@@ -69,40 +76,46 @@ make convert          # converts the eight DC inputs at typical and prints the c
 make test            # decoder, offset-fit and sequencer tests
 ```
 
-`make signoff` runs the whole sign-off, `make bench BENCH=NAME CORNER=ss` one bench at one corner, and `make tables` rewrites the gm/ID and delay tables in doc/tables from the kit. `make phase-order` and `make cap-readout` run the two benches kept outside sign-off (benches/long/long.toml), and `make plots` redraws doc/plots/dc_error.png from the last sign-off run.
+`make signoff` runs the whole sign-off, `make bench BENCH=NAME CORNER=ss` one bench at one corner, `make layout` draws the MDAC core's leaves into build/gds, and `make tables` rewrites the gm/ID and delay tables in doc/tables from the kit. These run outside sign-off, each with its own configuration under benches/long:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | each block's shortest bench at the six corner crossings, written to doc/tables/crossings.md |
+| `make dc-mismatch` | adc_dc at tt on three fixed-seed mismatch samples |
+| `make idle-drift` | the conversion after a 100 ms stopped-clock idle at ff |
+| `make phase-order`, `make cap-readout` | the phase-generator ordering at five corners and the capacitance readout of the array |
+
+`make plots` redraws doc/plots/dc_error.png from the last sign-off run.
 
 ## Sign-off
 
 signoff is a required tool. It is not part of this repository and is not installed from a package registry; it must be on the PATH. `signoff run signoff/wimbex.toml` judges every row of the specification at its corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and that list is printed at the end of every CI run.
 
-The corners are tt (1.8 V, 27 °C), ss (1.7 V, −20 °C, high resistance and capacitance) and ff (1.9 V, 85 °C, low), with the digital supply vddd following the analog one. The limits are in signoff/wimbex.limits.toml, an exact copy of the locked file, which signoff/wimbex.toml includes.
+The corners are tt (1.8 V, 27 °C), ss (1.7 V, −20 °C, high resistance and capacitance) and ff (1.9 V, 85 °C, low), with the digital supply vddd following the analog one. The limits are in signoff/wimbex.limits.toml and signoff/mdac_core.limits.toml, exact copies of the locked files, which signoff/wimbex.toml and signoff/mdac_core.toml include. signoff/mdac_core.toml judges the drawn MDAC core (DRC in KLayout's deck and Magic's full rules, LVS, capacitance extraction, the planted layout fault and the extracted settling), and signoff/wimbex.toml simulates the same extracted leaves in every bench that holds the core. CI runs both.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: ota, comparator, tgate, mdac_caps, bias, phasegen, and the wiring levels mdac_core and wimbex |
+| cells/ | one SPICE subcircuit a block: ota, cmfb, mdac_array, mdac_caps, tgate, comparator, bias, phasegen, and the wiring levels mdac_core and wimbex |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | host/wimbex_host/ | the host decoder: β estimation, reconstruction, offset, gain fit |
 | benches/ | ngspice decks and the whole-macro command bench adc_dc.py |
-| scripts/ | gm/ID and delay tables from the kit, and the generators of two benches |
+| scripts/ | gm/ID and delay tables from the kit, the generators of the core, loop and phase benches, the layout of the MDAC core's leaves (draw_core.py) and its plot, and the crossings runner |
 | tests/ | pytest tests, the Icarus sequencer benches (tests/logic) and the planted faults (tests/faults) |
 | doc/ | design note, review table, failures, tables |
 
 ## CPU time
 
-The times below were read from R8 on this 8-core machine, where signoff ran up to eight benches at once and adc_dc ran four conversions at a time for each corner, so about seventeen simulations shared the cores.
+R10 ran on this 8-core machine, where signoff runs up to eight benches at once and each adc_dc command runs its three transients at once, so about fourteen simulations shared the cores.
 
-| Bench | Time in R8 | Notes |
+| Bench | Time in R10 | Notes |
 |---|---|---|
-| adc_dc | 56 to 60 minutes a corner, the three corners at once | twelve conversions of 17 to 22 minutes each, in three batches of four |
-| offset_mc | 9 to 27 minutes a sample, 30 samples at tt | five to eight samples at a time |
-| mdac_settle, ota_loop, bias_start, adc_pd | a few minutes each | finished in the first quarter of the run |
+| adc_dc | over 90 minutes a corner, the three corners at once | three transients a corner, each past 42 CPU minutes when stopped; on the schematic core one such transient took 33 CPU minutes |
+| offset_mc | about 4 CPU minutes a sample, 30 samples at tt | all done within the first 60 minutes |
+| phase_order | 15 minutes at tt was not enough under that load | ss and ff finished |
+| mdac_settle, ota_loop, bias_start, adc_pd, rst_latch | a few minutes each | |
+| signoff/mdac_core.toml | under 2 minutes | DRC, LVS, extraction, the planted fault and core_settle at ss |
 | make test | under 10 s | pytest and the Icarus benches |
 
-The whole CI run took 87 minutes against the aim of 30. The conversion decks need a 1 ns step and reltol=1e-4 (doc/failures.md), and most of the transistors of every whole-macro run are the phase generator's. These were tried on one conversion at tt, outside CI:
-
-- A 2 ns step gave residues within 0.1 mV of the 1 ns run and saved 16 % of the time, but it leaves only a factor of 2.5 to the step at which the decision latch flips, so it was not taken.
-- ngspice's device bypass saved 17 to 32 % but moved the residues by up to 2 mV by the seventh step, so it was not taken.
-
-The next step is a short offset bench on the MDAC core and comparator alone, with the phase generator's edges as measured by phase_order, which would take most of the time of offset_mc out of CI.
+The whole CI run is over its 45-minute budget and is listed in signoff/pending (ci_time). The levers measured on one transient at tt, outside CI, are in doc/failures.md: stopping the clock between the wake-up and the settled conversions was taken, a 4 or 5 ns step and reltol=1e-3 moved β and were not taken, and trtol=20 and reltol=3e-4 held the records but were not tried at twice their value, so they were not taken either. method=gear was slower.

@@ -1,6 +1,6 @@
 # WIMBEX datasheet
 
-WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts ±0.6 V around 0.9 V at 100 kS/s from a 1.6 MHz clock. Every figure here comes from ngspice on the schematic with estimated wire loads and MIM bottom-plate parasitics, because no block is drawn yet. Each figure names the bench and the run that made it.
+WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts ±0.6 V around 0.9 V at 100 kS/s from a 1.6 MHz clock. The MDAC core (the OTA and the capacitor and switch array) is drawn, and every bench that holds it simulates its capacitance extraction. The comparator, the bias generator and the phase generator are simulated from their schematics with estimated wire loads. Each figure names the bench and the run that made it.
 
 ## Pins
 
@@ -25,14 +25,32 @@ WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts �
 | Largest DC code error after the gain fit, eight inputs | 0.40 LSB | 0.40 LSB | 0.40 LSB | R8 |
 | Code error of the conversions started 5.04 µs after en | 0.40 LSB | 0.40 LSB | 0.40 LSB | R8 |
 | Power from vdda and vddd while converting | 0.188 mW | 0.133 mW | 0.270 mW | R8 |
-| vdda current in power-down | | | 0.20 µA | R8 |
-| Residue settling to 0.05 % in P1, largest step | | 221 ns (−20 °C), 193 ns (85 °C) | | R8 |
 
-At every corner the eight DC inputs −0.57 to +0.55 V give the codes 26, 162, 299, 435, 572, 708, 845 and 981 against the ideal 25.6 to 981.3. The errors left are those of rounding to whole codes.
+These conversion figures are from R8, on the schematic core before it was drawn, with the conversions opening 6.29 µs after en. At every corner the eight DC inputs −0.57 to +0.55 V gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 against the ideal 25.6 to 981.3, and the errors left are those of rounding to whole codes. The conversions of the extracted core, opening 30 µs after en with the wake-up runs judged against them, did not finish inside R10's time limit, so no figure of them is given.
 
 ![DC code error after the gain fit at tt, ss and ff](plots/dc_error.png)
 
-R8 is the CI run described under Results in the README, and R7 the phase-order sweep below. The sequencer's own power is not simulated, so the power figures hold the analog blocks and the phase generator only.
+The sequencer's own power is not simulated, so the power figures hold the analog blocks and the phase generator only.
+
+## Mismatch
+
+`make dc-mismatch` runs adc_dc at tt on three fixed-seed mismatch samples (benches/long/mismatch.toml). Its one run was stopped unfinished to leave the cores to R10, so no mismatch DC figure exists yet, and the item stays in signoff/pending. The offset row is met over 30 mismatch samples at tt in R10: mean − 3σ is −28.5 mV and mean + 3σ is +27.9 mV against ±40 mV, measured at the comparator on the extracted core's outputs.
+
+## MDAC core
+
+Power-down draws 0.20 µA from vdda at ff with the clock running, stopped high and stopped low (R10), and the same with vddd at 1.7 V and vdda at 1.9 V (a single run outside CI, design review finding 29).
+
+
+| Figure | Value | Source | Bench and run |
+|---|---|---|---|
+| Residue settling to 0.05 % in P1, 0.528 V step, core driven alone and loaded by the comparator | 259.5 ns (ss −20 °C), 227.4 ns (ss 85 °C) | extracted core, schematic comparator and bias | core_settle, R10 |
+| Residue settling to 0.05 % in P1, whole macro, 0.48 V step | 253.0 ns (ss −20 °C), 223.9 ns (ss 85 °C) | extracted core | mdac_settle, R10 |
+| Lowest differential loop phase margin (T, T held, H, P and both Ch-open networks) | 70.26° (tt), 67.97° (ss −20 °C), 69.64° (ss 85 °C), 70.87° (ff) | extracted core | ota_loop, R10 |
+| Lowest common-mode loop phase margin | 88.48° (tt), 87.42° (ss), 89.27° (ff) | extracted core | ota_loop, R10 |
+| DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | ota, mdac_array | signoff/mdac_core.toml, R10 |
+| Area | 14,696 µm² (ota), 39,352 µm² (mdac_array) | layout | R10 |
+
+![Layout of the MDAC core's leaves](plots/core_layout.png)
 
 ## Blocks
 
@@ -41,7 +59,6 @@ R8 is the CI run described under Results in the README, and R7 the phase-order s
 | OTA | lowest open-loop gain over ±0.35 V per side | 70.7 dB (tt), 68.7 dB (ss), 67.2 dB (ss 85 °C), 70.3 dB (ff) | ota_dc, signoff sim on a development configuration |
 | OTA | supply current | 83.4 µA (tt), 61.8 µA (ss), 114 µA (ff) | ota_dc, same run |
 | OTA | input offset σ, 30 samples | 1.54 mV (tt), 1.59 mV (ss) | ota_offset, signoff sim --samples 30 |
-| OTA | lowest phase margin, differential and common mode, T, H, P and both Ch-open networks | 66° (T with Ch open, ss) | ota_loop, signoff sim at tt, ss, ff and ss 85 °C |
 | Comparator | decision at 1 mV | 0.46 ns (tt), 0.65 ns (ss), 0.37 ns (ff) | comparator, signoff sim on a development configuration |
 | Comparator | differential kickback at the OTA output | 0.58 mV (tt), 0.40 mV (ss), 0.83 mV (ff) | comparator, same run |
 | Comparator | input offset σ, 30 samples | 3.18 mV (tt), 3.16 mV (ss), 3.24 mV (ff) | comparator_offset, signoff sim --samples 30 |
@@ -49,15 +66,45 @@ R8 is the CI run described under Results in the README, and R7 the phase-order s
 | Bias | output current | 10.2 µA (tt), 7.75 µA (ss), 13.7 µA (ff) | bias_start, same configuration |
 | Bias | block current | 15.7 µA (tt), 12.0 µA (ss), 21.2 µA (ff) | bias_start, same run |
 | Capacitor array | Cs, Cf and Ch per side | 1.181, 1.476 and 2.362 pF (tt), 1.338, 1.672 and 2.675 pF (ss), 1.035, 1.293 and 2.069 pF (ff), Cs/Cf 0.800 at each corner | cap_readout, R9 |
-| Phase generator | Ch's early edge to the first move of the reference select | 23.5 ns (tt), 28.6 ns (ss), 19.4 ns (ff), 23.1 ns (vdda 1.7 V, vddd 1.9 V), 23.9 ns (vdda 1.9 V, vddd 1.7 V) | phase_order, R7 |
-| Phase generator | Ch's top-plate switch open to the comparator clock | 0.41 to 0.44 ns (tt), 0.56 to 0.65 ns (ss), 0.34 to 0.36 ns (ff), 0.36 to 0.38 ns (vdda 1.7 V, vddd 1.9 V), 0.47 to 0.52 ns (vdda 1.9 V, vddd 1.7 V) | phase_order, R7 |
-| Phase generator | comparator clock to φ1 | 24.0 ns (tt), 29.4 ns (ss), 19.8 ns (ff), 23.6 and 24.5 ns (split supplies) | phase_order, R7 |
-| Phase generator | gap before φ2 | 0.58 ns (tt), 0.93 ns (ss), 0.48 ns (ff), 0.53 and 0.67 ns (split supplies) | phase_order, R7 |
-| Phase generator | break before make, shortest | 0.24 ns (tt), 0.35 ns (ss), 0.23 ns (ff), 0.19 and 0.31 ns (split supplies) | phase_order, R7 |
+| Phase generator | break before make, shortest | 0.668 ns (ff), 1.151 ns (ss); 0.668 to 1.153 ns at the crossings | phase_order, R10 and R11 |
+| Phase generator | amplify window | 314.1 ns (ff), 315.3 ns (ss); 314.1 ns at worst at the crossings | phase_order, R10 and R11 |
+| Phase generator | comparator clock to the late fall of φ2 | 19.48 ns (ff), 33.76 ns (ss); 20.07 ns at worst at the crossings | phase_order, R10 and R11 |
+| Phase generator | gap before φ2 | 0.841 ns (ff), 1.498 ns (ss) | phase_order, R10 |
+| Phase generator | crossings of the squared φ2 under a 30 mV disturbance on vddd | 1 at every corner and crossing | phase_order, R10 and R11 |
 | Phase generator | size | 87 cells: 8 enable latches and the decision latch as resettable latches (dlrtp_1), one res_high_po and one MIM capacitor | cells/phasegen.spice |
 
-R9 is `make cap-readout`, an AC readout of each capacitor of mdac_caps at tt, ss and ff. R7 is `make phase-order`: phase_order of benches/long/long.toml at tt, ss and ff and at tt with vdda and vddd at opposite ends of their range, both ways, on the phase generator with the latch reset from en.
+The OTA, comparator, switch and bias figures marked as development runs predate the drawn core and come from single `signoff sim` runs on the schematic. The phase_order figures at tt did not finish in R10.
+
+## Corner crossings
+
+Each block's shortest bench was run once at the crossings of the specification's ranges (R11). No bench stopped working and no row was missed. The closest margins are at ff, 1.9 V, 85 °C with high resistance and capacitance, where break before make is 0.668 ns, the amplify window 314.1 ns and the residue settling 215.4 ns, slower there than at any corner. The full table, with every figure and the time of each run, is doc/tables/crossings.md.
+
+| Bench | Figure | Limit | x_ss_cold | x_ff_hot_low | x_ss_lowrc | x_ff_highrc | a17_d19 | a19_d17 |
+|---|---|---|---|---|---|---|---|---|
+| ota_loop | lowest differential margin (deg) | ≥ 60 | 67.06 | 69.38 | 66.04 | 72.05 | 70.72 | 69.15 |
+| ota_loop | lowest common-mode margin (deg) | ≥ 60 | 87.68 | 89.26 | 88.06 | 88.47 | 88.53 | 88.34 |
+| bias_start | settled ratio | 0.99 to 1.01 | 1 | 1 | 1 | 1 | 1 | 1 |
+| phase_order | break before make (ns) | ≥ 0.5 | 1.153 | 0.779 | 1.153 | 0.668 | 0.754 | 0.961 |
+| phase_order | comparator clock to φ2 fall (ns) | ≥ 10 | 26.55 | 20.07 | 20.3 | 32.61 | 24.89 | 26.23 |
+| phase_order | gap before φ2 (ns) | ≤ 2 | 1.498 | 1.018 | 1.499 | 0.841 | 0.923 | 1.181 |
+| phase_order | amplify window (ns) | ≥ 313 | 315.3 | 314.6 | 315.3 | 314.1 | 314.3 | 314.9 |
+| phase_order | φ2 crossings | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| mdac_settle | settling (ns) | ≤ 310 | 203.2 | 145.5 | 158.9 | 215.4 | 187.1 | 182.8 |
+
+The crossings are x_ss_cold (ss, 1.7 V, −20 °C, typical passives), x_ff_hot_low (ff, 1.7 V, 85 °C, low), x_ss_lowrc (ss, 1.7 V, −20 °C, low), x_ff_highrc (ff, 1.9 V, 85 °C, high), and tt at 27 °C with vdda and vddd at opposite ends of 1.7 to 1.9 V (a17_d19, a19_d17). The drawn leaves are extracted wherever a bench holds them.
+
+## Idle with the clock stopped
+
+With en high and the clock stopped, the CMFB refresh stops and leakage moves the CMFB node. At ff it drifts by 36 mV in 100 ms with the clock stopped high and 18 mV stopped low. A start taken on the first edge after the clock restarts moves the first conversion of a 0.55 V input by 1.02 LSB (stopped high) and 0.49 LSB (stopped low) from the settled one, and by 0.49 LSB when start comes four periods after the restart (R12). The host should therefore run four clock periods before start after such an idle, or lower en, whose precharge restores the CMFB charge.
 
 ## Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so no noise figure is given yet. The noise estimate from .noise belongs to the real-number model, which is not built.
+
+## Runs
+
+- R8: `.ci/run` in a clean clone of commit 775b28d, before the core was drawn.
+- R9: `make cap-readout`, an AC readout of each capacitor of mdac_caps at tt, ss and ff.
+- R10: `.ci/run` in a clean clone of commit 9e16f85, 2026-12-23, described in the README.
+- R11: `make crossings`, 2026-12-23, on the cells of R10 (doc/tables/crossings.md).
+- R12: `make idle-drift`'s configuration, `signoff sim benches/long/idle.toml idle_drift --corner ff`, 2026-12-23, on the cells of R10.
