@@ -131,5 +131,5 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 
 ## Conversions of the extracted core past the time limit
 - Failure: in the clean-clone run R10 the three adc_dc commands had not finished after 90 minutes, each of their nine transients at 42 CPU minutes, and phase_order at tt had not finished after 15 minutes.
-- Cause: the extracted leaves add about 1,500 capacitors to every whole-macro run, and one transient with the clock stopped between the wake-up and the settled conversions already took 33 CPU minutes on the schematic core. Fourteen simulations shared eight cores, and for 17 minutes a mismatch run of nine more transients did too.
+- Cause: the extracted leaves add about 1,200 capacitors to every whole-macro run, and one transient with the clock stopped between the wake-up and the settled conversions already took 33 CPU minutes on the schematic core. Fourteen simulations shared eight cores, and for 17 minutes a mismatch run of nine more transients did too.
 - Fix: not found within the tolerances that hold the records (see the two entries above). The time limits are raised to 115 minutes for adc_dc and 30 for phase_order, which a CI run has not tried yet, and the CI time stays listed in signoff/pending.
