@@ -5,7 +5,7 @@ BENCH ?= adc_dc
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout crossings benches clean
+.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout crossings dc-mismatch idle-drift benches clean
 
 all: sim layout test
 
@@ -65,7 +65,7 @@ crossings: sim
 
 dc-mismatch: sim layout
 	$(SIGNOFF) sim benches/long/mismatch.toml adc_dc --corner tt --out $(BUILD)/dc_mismatch
-	grep -h '^beta\|^error_lsb\|^fit_error_lsb\|^# estimation' $(BUILD)/dc_mismatch/spec/adc_dc/*/command.log
+	grep -h '^beta\|^error_lsb\|^fit_error_lsb\|^offset_lsb\|^# estimation' $(BUILD)/dc_mismatch/spec/adc_dc/*/command.log
 
 idle-drift: sim layout
 	$(SIGNOFF) sim benches/long/idle.toml idle_drift --corner ff --out $(BUILD)/idle_drift
