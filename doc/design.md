@@ -49,7 +49,7 @@ The sequencer updates the φ2 enables on the rising edge and the φ1 enables on 
 
 ## Power-down and wake-up
 
-With en low the bias stops every current, the OTA's bias gates go to their off rails, the comparator clock is held low and every signal switch is open: every latch of the phase generator (the eight enable latches and the decision latch) is a resettable latch cleared while en or rst_n is low, straight from the pins, so the switches open without a clock edge and without the sequencer, and the power-up operating point has no path from the reference pins through the array. The sequencer is held in reset with pre high. While pre is high, static switches hold the OTA outputs and both plates of every CMFB capacitor at vcm and at the CMFB reference. pre stays high for four clock periods after en rises, and start is ignored until it falls. A conversion started 5 µs after en rises meets the DC row.
+With en low the bias stops every current, the OTA's bias gates go to their off rails, the comparator clock is held low and every signal switch is open: every latch of the phase generator (the eight enable latches and the decision latch) is a resettable latch cleared while en or rst_n is low, straight from the pins, so the switches open without a clock edge and without the sequencer, and the power-up operating point has no path from the reference pins through the array. The sequencer is held in reset with pre high. While pre is high, static switches hold the OTA outputs and both plates of every CMFB capacitor at vcm and at the CMFB reference. pre stays high for four clock periods after en rises, and start is ignored until it falls. A conversion started 5 µs after en rises met the DC row on the schematic core; on the extracted core that run has not finished yet.
 
 ## Estimation and decoding
 
