@@ -475,6 +475,297 @@ def draw_ota(frame=None):
     return layout
 
 
+# HIGH-PO RESISTOR
+# The kit's 0.35 um device: the body is the poly-resistor marker and each head carries a 2 um licon slot.
+# Magic extracts it as res_high_po_0p35, which the kit's models define as res_high_po at w = 0.35.
+LAYER.update({"polyres": (66, 13), "rpm": (86, 20)})
+HEAD = 2.08  # poly beyond the body at each end
+RPM_WIDTH = 1.27
+
+
+class HighPo:
+    def __init__(self, nets, w, l, name=""):
+        self.kind, self.w, self.l, self.name = "pr", w, l, name  # p+ poly, so the row's psdm covers it
+        self.left, self.right = nets.split()
+        self.margin = 0.3
+        self.width = 2 * self.margin + l + 2 * HEAD
+        self.height = RPM_WIDTH
+
+    def draw(self, cell, x, y, row):
+        cy = y + self.height / 2
+        half = self.w / 2
+        x0 = x + self.margin
+        x1 = x0 + self.l + 2 * HEAD
+        box(cell, "poly", x0, cy - half, x1, cy + half)
+        box(cell, "polyres", x0 + HEAD, cy - half, x1 - HEAD, cy + half)
+        box(cell, "rpm", x0 - 0.2, y, x1 + 0.2, y + self.height)
+        box(cell, "npc", x0 - 0.095, cy - 0.27, x1 + 0.095, cy + 0.27)
+        for edge, outward, net in ((x0 + HEAD, -1, self.left), (x1 - HEAD, 1, self.right)):
+            end = edge + outward * HEAD
+            box(cell, "licon", edge, cy - 0.095, edge + outward * 2.0, cy + 0.095)
+            box(cell, "li", edge - outward * 0.08, cy - half, end, cy + half)
+            for i in range(6):
+                square(cell, "mcon", edge + outward * (0.095 + i * 0.36), cy, 0.17)
+            box(cell, "met1", edge - outward * 0.055, cy - 0.125, end - outward * 0.03, cy + 0.125)
+            row.up(edge + outward * HEAD / 2, cy - 0.125, net)
+
+
+def part(table, name, flip=False):
+    """flip swaps the diffusion columns, which mirrors a device of the right half."""
+    kind, nets, w, l = table[name]
+    if flip:
+        drain, gate, source = nets.split()
+        nets = f"{source} {gate} {drain}"
+    return Mos(kind, nets, w, l, name)
+
+
+def ptap():
+    return Tap("ptap", "vss")
+
+
+def ntap():
+    return Tap("ntap", "vdda")
+
+
+# COMPARATOR DEVICES
+# name: (kind, drain gate source, w, l)
+COMPARATOR = {
+    "TAIL": ("n", "tail clk vss", 4, 0.15),
+    "INP": ("n", "dp inp tail", 8, 0.5),
+    "INN": ("n", "dn inn tail", 8, 0.5),
+    "LNP": ("n", "lp ln dp", 2, 0.25),
+    "LNN": ("n", "ln lp dn", 2, 0.25),
+    "LPP": ("p", "lp ln vdda", 2, 0.25),
+    "LPN": ("p", "ln lp vdda", 2, 0.25),
+    "RLP": ("p", "lp clk vdda", 1, 0.15),
+    "RLN": ("p", "ln clk vdda", 1, 0.15),
+    "RDP": ("p", "dp clk vdda", 1, 0.15),
+    "RDN": ("p", "dn clk vdda", 1, 0.15),
+    "APP": ("p", "ap lp vdda", 0.84, 0.15),
+    "APN": ("n", "ap lp vss", 0.42, 0.15),
+    "ANP": ("p", "an ln vdda", 0.84, 0.15),
+    "ANN": ("n", "an ln vss", 0.42, 0.15),
+    "BPP": ("p", "sp ap vdda", 0.84, 0.15),
+    "BPN": ("n", "sp ap vss", 0.42, 0.15),
+    "BNP": ("p", "sn an vdda", 0.84, 0.15),
+    "BNN": ("n", "sn an vss", 0.42, 0.15),
+    "QP1": ("p", "q sp vdda", 1, 0.15),
+    "QP2": ("p", "q qb vdda", 1, 0.15),
+    "QN1": ("n", "q sp qs", 1, 0.15),
+    "QN2": ("n", "qs qb vss", 1, 0.15),
+    "BP1": ("p", "qb sn vdda", 1, 0.15),
+    "BP2": ("p", "qb q vdda", 1, 0.15),
+    "BN1": ("n", "qb sn bs", 1, 0.15),
+    "BN2": ("n", "bs q vss", 1, 0.15),
+}
+COMPARATOR_PORTS = "inp inn clk q qb vdda vss"
+
+# TWINS
+# The p side is drawn on the left and the n side as its mirror image on the right. lp and q also reach the
+# right half (the latch and NAND cross-coupling), and ln and qb the left half.
+DEVICE_TWINS = {"INP": "INN", "LNP": "LNN", "LPP": "LPN", "RLP": "RLN", "RDP": "RDN", "APP": "ANP", "APN": "ANN",
+                "BPP": "BNP", "BPN": "BNN", "QP1": "BP1", "QP2": "BP2", "QN1": "BN1", "QN2": "BN2"}
+NET_TWINS = [("lp", "ln"), ("dp", "dn"), ("inp", "inn"), ("ap", "an"), ("sp", "sn"), ("q", "qb"), ("qs", "bs")]
+CROSSING = [("lp", "ln"), ("q", "qb")]
+CROSSOVER = 0.7  # x of the jumper ends, at the gates of the latch pairs next to the middle
+COMPARATOR_SHARED = ["vss", "vdda", "tail", "clk"]
+
+
+def far(net):
+    return net + "_x"
+
+
+class MirrorLayout(Layout):
+    """Drawn about x = 0, the right half the mirror image of the left. A net and its twin share every track, the
+    net's piece on the left and the twin's on the right, and their runners sit at equal distances. The piece of a
+    crossing net in the far half (NAME_x) takes the track next to its own, and the two swap sides at x = 0, one
+    in a met2 jog and the other in a met3 jumper. Shared nets run the whole width, with a runner on each side."""
+
+    def __init__(self, name, ports, twins, crossing, shared):
+        super().__init__(name, ports, [p for p, _ in twins] + shared, [n for _, n in twins] + ["-"] * len(shared))
+        self.shared, self.crossing, self.crossovers = shared, crossing, []
+        self.home = {far(net): net for pair in crossing for net in pair}
+        order = []
+        for p, n in twins:
+            order.append((p, n))
+            if (p, n) in crossing:
+                order.append((far(n), far(p)))
+        self.slot = {}
+        for i, (p, n) in enumerate(order):
+            self.slot[p] = self.slot[n] = i
+        for i, net in enumerate(shared):
+            self.slot[net] = len(order) + i
+
+    def _keys(self, terminals):
+        nets = {t[2] for t in terminals}
+        nets |= {self.home[net] for net in nets if net in self.home}
+        return sorted({self.slot[net] for net in nets})
+
+    def _place(self, keys, place):
+        tracks = {net: place(keys.index(key)) for net, key in self.slot.items() if key in keys}
+        for p, n in self.crossing:
+            if far(p) in tracks:
+                count = sum(1 for c in self.crossovers if c[0] == p)
+                self.crossovers.append((p, n, tracks[p], tracks[far(p)], 1 if count % 2 == 0 else -1))
+        return tracks
+
+    def build(self):
+        y = 0.0
+        self.xmin, self.xmax = 1e9, -1e9
+        below = []
+        for _, elements, x0 in self.rows:
+            # a throwaway drawing gives the gate nets, which set the channel below
+            self.pending_up, self.pending_down = [], []
+            probe = gdstk.Cell("probe")
+            keep, self.cell = self.cell, probe
+            self._draw_mos(elements, x0, 0.0)
+            self.cell = keep
+            down, up = self._keys(self.pending_down), self._keys(below)
+            ybase = y + (len(up) + len(down)) * TRACK + 1.2
+            self._straps(below, self._place(up, lambda i: y + 0.6 + i * TRACK), +1)
+            self.pending_up, self.pending_down = [], []
+            top, right = self._draw_mos(elements, x0, ybase)
+            self._straps(self.pending_down, self._place(down, lambda j: ybase - 1.2 - j * TRACK), -1)
+            below = self.pending_up
+            self.xmin, self.xmax = min(self.xmin, x0 - 1), max(self.xmax, right + 1)
+            y = top
+        up = self._keys(below)
+        self._straps(below, self._place(up, lambda i: y + 0.6 + i * TRACK), +1)
+        self.ymax = y + len(up) * TRACK + 1.0
+        self._runners()
+        return self.cell
+
+    def _runners(self):
+        # CROSSOVERS
+        # The jumper alternates between the twins from one crossover to the next, so each carries it as often.
+        pieces, kept = {}, []
+        for net, ty, xs, width in self.tracks:
+            if net in self.home:
+                pieces[net, ty] = xs
+            else:
+                kept.append((net, ty, xs, width))
+        self.tracks = kept
+        for p, n, home, piece, sign in self.crossovers:
+            jumper, jog = (p, n) if sign > 0 else (n, p)
+            self.tracks += [(jumper, home, [-sign * CROSSOVER], 0.3), (jog, home, [0.0], 0.3)]
+            xs = pieces[far(jumper), piece] + [sign * CROSSOVER]
+            box(self.cell, "met2", min(xs) - 0.2, piece - 0.15, max(xs) + 0.2, piece + 0.15)
+            xs = pieces[far(jog), piece]
+            low, high = (min(xs) - 0.2, 0.15) if sign > 0 else (-0.15, max(xs) + 0.2)
+            box(self.cell, "met2", low, piece - 0.15, high, piece + 0.15)
+            box(self.cell, "met2", -0.15, min(home, piece) - 0.15, 0.15, max(home, piece) + 0.15)
+            square(self.cell, "via2", -sign * CROSSOVER, home, 0.2)
+            square(self.cell, "via2", sign * CROSSOVER, piece, 0.2)
+            x = -sign * CROSSOVER
+            box(self.cell, "met3", x - 0.2, min(home, piece) - 0.2, x + 0.2, max(home, piece) + 0.2)
+            box(self.cell, "met3", -CROSSOVER - 0.2, piece - 0.2, CROSSOVER + 0.2, piece + 0.2)
+        super()._runners()
+
+        # MIRRORED RUNNERS OF SHARED NETS
+        for net in self.shared:
+            rx = -self.runner_x[net]  # rows are centred on x = 0
+            ys = sorted(ty for name, ty, xs, width in self.tracks if name == net)
+            for name, ty, xs, width in self.tracks:
+                if name == net:
+                    box(self.cell, "met2", min(xs) - 0.2, ty - width / 2, rx + 0.2, ty + width / 2)
+                    square(self.cell, "via2", rx, ty, 0.2)
+            box(self.cell, "met4", rx - 0.2, ys[0] - 0.35, rx + 0.2, ys[-1] + 0.35)
+            group = []
+            for ty in ys + [None]:
+                if group and (ty is None or ty - group[-1] > 0.85):
+                    box(self.cell, "met3", rx - 0.25, group[0] - 0.25, rx + 0.25, group[-1] + 0.25)
+                    for gy in group:
+                        square(self.cell, "via3", rx, gy, 0.2)
+                    group = []
+                if ty is not None:
+                    group.append(ty)
+
+
+def comparator_row(left, centre=(), inward=False):
+    """left: the p side from the edge inward, device names or elements; the n side mirrors it.
+    inward turns the sources of the p side to the middle."""
+    away = {"left": {n: far(n) for _, n in CROSSING}, "right": {p: far(p) for p, _ in CROSSING}}
+
+    def element(item, flip, side):
+        if not isinstance(item, str):
+            return item
+        kind, nets, w, l = COMPARATOR[item]
+        nets = " ".join(away[side].get(net, net) for net in nets.split())
+        return part({item: (kind, nets, w, l)}, item, flip)
+
+    right = [DEVICE_TWINS.get(item, item) for item in reversed(left)]
+    return ([element(i, inward, "left") for i in left] + list(centre)
+            + [element(i, not inward, "right") for i in right])
+
+
+def draw_comparator():
+    layout = MirrorLayout("comparator", COMPARATOR_PORTS, NET_TWINS, CROSSING, COMPARATOR_SHARED)
+
+    # input pair about the tail switch
+    tail = part(COMPARATOR, "TAIL")
+    layout.mos_row(comparator_row([ptap(), dummy("n", 8, 0.5), "INP"], [tail], inward=True), taps=False)
+
+    # latch n pair between the n halves of the buffers and the NAND latch
+    logic = [ptap(), "QN2", "QN1", "BPN", "APN", ptap(), dummy("n", 2, 0.25), "LNP"]
+    layout.mos_row(comparator_row(logic), taps=False)
+
+    # precharge and latch p pair
+    layout.mos_row(comparator_row([ntap(), "RDP", "RLP", ntap(), dummy("p", 2, 0.25), "LPP"]), taps=False)
+
+    # p halves of the buffers and the NAND latch
+    layout.mos_row(comparator_row([ntap(), "QP2", "QP1", "BPP", "APP"], [ntap()]), taps=False)
+    return layout
+
+
+# BIAS DEVICES
+BIAS = {
+    "ENBP": ("p", "en_b en vdda", 0.84, 0.15),
+    "ENBN": ("n", "en_b en vss", 0.42, 0.15),
+    "ENAP": ("p", "en_a en_b vdda", 0.84, 0.15),
+    "ENAN": ("n", "en_a en_b vss", 0.42, 0.15),
+    "N1": ("n", "vn vn vss", 8, 2),
+    "N2": ("n", "vp vn nr", 8, 2),  # four fingers
+    "P1": ("pl", "vn vp vdda", 10, 2),
+    "P2": ("pl", "vp vp vdda", 10, 2),
+    "POUT": ("pl", "ibias_ota vp vdda", 10, 2),  # four fingers
+    "SUP": ("p", "start en_b vdda", 0.42, 20),
+    "SDN": ("n", "start vn vss", 8, 2),
+    "SCL": ("n", "start en_b vss", 0.42, 0.15),
+    "KICK": ("n", "vp start vss", 1, 0.5),
+    "OFFP": ("p", "vp en_a vdda", 0.84, 0.15),
+    "OFFN": ("n", "vn en_b vss", 0.42, 0.15),
+}
+BIAS_RESISTOR = ("nr vss", 0.35, 22.5)
+BIAS_PORTS = "en ibias_ota vdda vss"
+
+
+def draw_bias():
+    layout = Layout("bias", BIAS_PORTS)
+    device = lambda name, flip=False: part(BIAS, name, flip)
+
+    # degeneration
+    layout.mos_row([ptap(), HighPo(*BIAS_RESISTOR, "R"), ptap()], taps=False)
+
+    # n diode between two fingers of the degenerated device on each side
+    left = [dummy("n", 8, 2), device("N2"), device("N2"), ptap()]
+    right = [ptap(), device("N2", True), device("N2", True), dummy("n", 8, 2)]
+    layout.mos_row([ptap()] + left + [device("N1")] + right + [ptap()], taps=False)
+
+    # enable, start-up and power-down n devices
+    small_n = [device(name) for name in ("ENBN", "ENAN", "OFFN", "SCL", "KICK")]
+    layout.mos_row([ptap()] + small_n + [ptap(), device("SDN"), ptap()], taps=False)
+
+    # p mirror, its diode and the output mirror
+    left = [dummy("pl", 10, 2), device("POUT"), device("POUT"), ntap()]
+    right = [ntap(), device("POUT", True), device("POUT", True), dummy("pl", 10, 2)]
+    layout.mos_row([ntap()] + left + [device("P1"), device("P2", True)] + right + [ntap()], taps=False)
+
+    # enable, start-up and power-down p devices
+    small_p = [device(name) for name in ("ENBP", "ENAP", "OFFP")]
+    layout.mos_row([ntap()] + small_p + [ntap(), device("SUP"), ntap()], taps=False)
+    return layout
+
+
 def write(cell, name):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
@@ -501,3 +792,7 @@ if __name__ == "__main__":
             box(top, "met4", x - 0.2, y + dy - 0.5, x + 0.2, y + dy + 0.5)
             top.add(gdstk.Label(net, (x, y + dy), layer=TEXT[0], texttype=TEXT[1]))
     write(top, "mdac_core")
+
+    for draw in (draw_comparator, draw_bias):
+        leaf = draw()
+        write(leaf.build(), leaf.cell.name)
