@@ -30,14 +30,16 @@ IDLE_PERIODS = 4
 
 # TRANSIENTS
 # Each transient wakes the macro once. Its wake-up conversion, if any, opens 5.04 us after en, and the settled
-# conversions follow back to back at 100 kS/s from 30.04 us. Entries are (name, input, cal, force_val).
+# conversions follow back to back at 100 kS/s from 30.04 us. Conversion entries are (name, input, cal, force_val).
+# In train2 rst_n is held low with en high through the idle, so its first settled conversion is the one started
+# on the first edge that can take start after the release.
 TRANSIENTS = [
     ("train0", ("wake0", WAKE_INPUTS_V[0], 0, 0),
-     [("est0", 0.0, 1, 0), ("est1", 0.0, 1, 1), ("dc0", DC_INPUTS_V[0], 0, 0)]),
+     [("est0", 0.0, 1, 0), ("est1", 0.0, 1, 1), ("dc0", DC_INPUTS_V[0], 0, 0)], False),
     ("train1", ("wake1", WAKE_INPUTS_V[1], 0, 0),
-     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (1, 2, 3)]),
+     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (1, 2, 3)], False),
     ("train2", None,
-     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (4, 5, 6, 7)]),
+     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (4, 5, 6, 7)], True),
 ]
 
 
@@ -73,13 +75,18 @@ def steps(initial, changes):
     return points
 
 
-def clock(plan, vddd):
-    """Rising-edge indices at which the clock runs: through pre or the wake-up conversion, and from a few periods
-    before the settled conversions to the end."""
+def idle(plan):
+    """Last rising edge before the clock stops, and the first one after it runs again."""
     wake = [opening for (label, _, _, _), opening in plan if label.startswith("wake")]
     settled = [opening for (label, _, _, _), opening in plan if not label.startswith("wake")]
     first_stop = wake[0] + CYCLES + 1 if wake else PRE_PERIODS
-    resume = settled[0] - 1 - IDLE_PERIODS
+    return first_stop, settled[0] - 1 - IDLE_PERIODS
+
+
+def clock(plan, vddd):
+    """Rising-edge indices at which the clock runs: through pre or the wake-up conversion, and from a few periods
+    before the settled conversions to the end."""
+    first_stop, resume = idle(plan)
     last = plan[-1][1] + CYCLES + 1
     running = list(range(0, first_stop + 1)) + list(range(max(resume, first_stop + 1), last + 1))
     points = [(0.0, 0)]
@@ -90,7 +97,20 @@ def clock(plan, vddd):
     return points
 
 
-def sources(plan, vddd):
+def reset(plan, held, vddd):
+    """rst_n PWL points: released at 50 ns, and if held, low again from the clock stop to the half period after
+    the second edge of the restart. Its two synchronising flops then free the sequencer just before the edge
+    that takes start."""
+    points = [(0.0, 0), (50.0, 0), (51.0, vddd)]
+    if held:
+        first_stop, resume = idle(plan)
+        fall = edge(first_stop) + PERIOD_NS
+        rise = edge(resume + 1) + PERIOD_NS / 2
+        points += [(fall, vddd), (fall + 1.0, 0), (rise, 0), (rise + 1.0, vddd)]
+    return points
+
+
+def sources(plan, held, vddd):
     # The input and the estimation controls move in the cycle before the edge that takes start, while the
     # bottom plates are off the input, and hold until the next conversion takes over.
     conversions = [conversion for conversion, _ in plan]
@@ -107,7 +127,7 @@ def sources(plan, vddd):
     return f"""* EN AND RST_N
 Ven en_src 0 pwl(0 0 {EN_RISE_NS}n 0 {EN_RISE_NS + 1}n {vddd})
 Ren en_src en 50
-Vrst rst_src 0 pwl(0 0 50n 0 51n {vddd})
+Vrst rst_src 0 pwl({pwl(reset(plan, held, vddd))})
 Rrst rst_src rst_n 50
 
 * INPUT THROUGH 1 KOHM PER SIDE
@@ -126,7 +146,7 @@ Rfv fv_src force_val 50"""
 
 
 # DECK
-def deck(name, plan, vddd, header, netlist, vvp):
+def deck(name, plan, held, vddd, header, netlist, vvp):
     stop = edge(plan[-1][1] + CYCLES) + PERIOD_NS
     measures = []
     for (label, _, _, _), opening in plan:
@@ -151,12 +171,14 @@ def deck(name, plan, vddd, header, netlist, vvp):
 * CLOCK
 Vclk clk_src 0 pwl({pwl(clock(plan, vddd))})
 
-{sources(plan, vddd)}
+{sources(plan, held, vddd)}
 
 {sequencer(vvp)}
 
 .control
 set num_threads=1
+* The co-simulated sequencer makes ngspice cut trtol to 1 for every device; xtrtol keeps the default of 7.
+set xtrtol=7
 save i(Vdda) i(Vddd) v(valid) {" ".join(f"v(b{index})" for index in range(15))}
 tran {STEP_NS}n {stop}n
 {os.linesep.join(measures)}
@@ -224,10 +246,11 @@ def main():
     vvp = build_sequencer(folder)
 
     work = []
-    for name, wake, settled in TRANSIENTS:
+    for name, wake, settled, held in TRANSIENTS:
         plan = schedule(wake, settled)
         labels = [conversion[0] for conversion, _ in plan]
-        work.append((name, os.path.join(folder, name), deck(name, plan, vddd, header, netlist, vvp), labels, vddd))
+        text = deck(name, plan, held, vddd, header, netlist, vvp)
+        work.append((name, os.path.join(folder, name), text, labels, vddd))
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         for found in pool.map(simulate, work):

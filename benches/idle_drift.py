@@ -179,7 +179,7 @@ def tagged(text, tag, name, keys):
 
 # CONVERSION RUN
 def conversion_deck(level, plan, drifted, vddd, header, netlist, vvp):
-    text = deck(f"idle_{level}", plan, vddd, header, netlist, vvp)
+    text = deck(f"idle_{level}", plan, False, vddd, header, netlist, vvp)
     stop = stop_time(level, STOP_EDGE)
     close, opened = stop + SWITCH_CLOSE_NS, stop + SWITCH_OPEN_NS
     last_edge = plan[-1][1] + CYCLES + 1

@@ -290,8 +290,8 @@ The plan with the repairs above (the core split into two leaves, the later early
      - rst_n low with en high leaves no precharge on release
      - With rst_n low every signal switch opens, so the OTA runs open loop in differential mode. On release the sequencer idles (the OTA reset with the CMFB refresh), but pre does not run again, and no run shows a conversion right after rst_n is released. The reviewer's other cases (the clock stopped in power-down, an en pulse shorter than a half period, en rising near a clock edge) are handled by the asynchronous clear of pre and of the sequencer from en and their release through two flops (findings 23 and 24).
      - moderate
-     - Not changed yet. A conversion started on the first edge that takes start after rst_n is released is listed as open.
-     - open item rst_n_release_conversion
+     - No circuit change. The third adc_dc train holds rst_n low with en high from the end of pre, through the stopped clock, to two edges after the restart, so dc4 is started on the first edge that can take start after the release. At tt its record equals that of the same train without the reset (run outside CI on the cells of R10), and dc4 is one of the eight inputs of the DC row at every corner.
+     - dc_linearity and conversion_typical rows (adc_dc, train2)
    * - 27
      - The late fall of φ2 runs on passives and the comparator clock on gate delays
      - At slow gates with low resistance and capacitance, or fast gates with high, the two may not track, and the reviewer's assumed spreads leave 1.8 ns where the plan asks 10 ns.

@@ -10,6 +10,7 @@ REFERENCE = 0.48          # (beta - 1)(vrefp - vrefn)
 FIT_STEPS = 7             # P1 to P7: one S and T cycle, then six H and P cycles
 SEARCH_STEPS = 6         # 0.9 mV resolution against the 40 mV offset row
 SEARCH_SPAN = 0.06        # residue span searched either side of zero, V
+OFFSET_STEP = 2.0         # ns; 1, 2 and 4 ns gave one sample's offset within 0.01 mV
 SETTLE_INPUT = -0.066     # edge of the redundancy window, decided as 1: the 0.533 V step of P1
 SETTLE_HOLD = 3000.0
 
@@ -214,7 +215,7 @@ def offset_deck():
     lines += drivers(intervals(cycles), fit_stop) + [""]
     residues = [".control", "set num_threads=1",
                 "save v(outp) v(outn) v(cmp_clk) v(cmp_q) v(vddd)",
-                f"tran 1n {fit_stop:.1f}n", "",
+                f"tran {OFFSET_STEP:g}n {fit_stop:.1f}n", "",
                 "* RESIDUE AFTER EACH AMPLIFY PHASE"]
     for step, decision in enumerate(decisions, start=1):
         at = rise(SAMPLE_CYCLE + step + 1) - 2
@@ -254,7 +255,7 @@ def offset_deck():
               f"  if $index lt {SEARCH_STEPS + 1}",
               "    alterparam vin = $volt",
               "    reset",
-              f"    tran 1n {search_stop:.1f}n",
+              f"    tran {OFFSET_STEP:g}n {search_stop:.1f}n",
               "  end",
               "end",
               "let threshold = ($residue_one + $residue_zero) / 2",

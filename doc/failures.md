@@ -122,6 +122,8 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 ## Tolerances tried for speed
 - Failure: the estimation pair at tt with reltol=1e-3 at a 1 ns step gave beta 1.74918 against 1.79428, so the default tolerance is still out (finding 22).
 - Measured on one estimation-pair transient at tt (two conversions from 30 us after en, the clock stopped in between): trtol=20 held both records and took 11 % less CPU, reltol=3e-4 held them and took 23 % less, and method=gear was slower. Neither tolerance was tried at twice its value, so neither is taken.
+- offset_mc steps at 2 ns. On mismatch sample 1 of R10, 1, 2 and 4 ns gave an offset of -0.5356, -0.5346 and -0.5381 mV, and the 2 ns run took 88 CPU seconds against 129. The same deck run without signoff's ngspice start-up file (ngbehavior=hsa) gave -12.35 mV. The cause of that difference was not traced, and the levers are measured with signoff's start-up file.
+- The trtol=20 run had no effect on the step control, because the co-simulated sequencer makes ngspice lower trtol to 1 (see the next entry). Its identical records and its 11 % came from the load of the machine, not from the option.
 
 ## First conversion after a stopped-clock idle
 - Failure: at ff, with the clock stopped high for 100 ms and start taken on the first edge after the restart, the first conversion of a 0.55 V input came out 1.02 LSB from the settled one (code 979 against 980), over the 1 LSB that the project allows for it.
@@ -133,3 +135,7 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 - Failure: in the clean-clone run R10 the three adc_dc commands had not finished after 90 minutes, each of their nine transients at 42 CPU minutes, and phase_order at tt had not finished after 15 minutes.
 - Cause: the extracted leaves add about 1,200 capacitors to every whole-macro run, and one transient with the clock stopped between the wake-up and the settled conversions already took 33 CPU minutes on the schematic core. Fourteen simulations shared eight cores, and for 17 minutes a mismatch run of nine more transients did too.
 - Fix: not found within the tolerances that hold the records (see the two entries above). The time limits are raised to 115 minutes for adc_dc and 30 for phase_order, which a CI run has not tried yet, and the CI time stays listed in signoff/pending.
+
+## Truncation tolerance lowered by the co-simulation
+- Failure: every deck with the d_cosim sequencer ran with trtol=1 instead of 7, because ngspice lowers it for the whole circuit as soon as an XSPICE device is present (log line "Reducing trtol to 1 for xspice 'A' devices"). One adc_dc train at tt took 208,000 time points, 45,000 of them rejected.
+- Fix: the co-simulated decks set the control variable xtrtol=7, which keeps ngspice's default truncation tolerance for the analog devices. Measured outside CI on train0 at tt (wake0, est0, est1 and dc0 on the cells of R10, without signoff's compatibility mode): 1942 CPU seconds before and 1473 after, with identical records. At xtrtol=14 the run took 1241 s, beta moved from 1.78831 to 1.78889 and dc0 by 0.25 LSB, so 7 is kept. With signoff's start-up file the 1 ns run gave the same beta and codes. At xtrtol=7 the step was tried again on the same train: 2 ns moved dc0 and wake0 by 0.2 and 0.36 LSB and 4 ns moved beta to 1.79272, so the decks keep 1 ns. mdac_settle at ss gave 253.25 and 223.85 ns against 253.0 and 223.9 ns in R10, and adc_pd at ff 0.203 uA as before.
