@@ -138,4 +138,4 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 
 ## Truncation tolerance lowered by the co-simulation
 - Failure: every deck with the d_cosim sequencer ran with trtol=1 instead of 7, because ngspice lowers it for the whole circuit as soon as an XSPICE device is present (log line "Reducing trtol to 1 for xspice 'A' devices"). One adc_dc train at tt took 208,000 time points, 45,000 of them rejected.
-- Fix: the co-simulated decks set the control variable xtrtol=7, which keeps ngspice's default truncation tolerance for the analog devices. Measured outside CI on train0 at tt (wake0, est0, est1 and dc0 on the cells of R10, without signoff's compatibility mode): 1942 CPU seconds before and 1473 after, with identical records. At xtrtol=14 the run took 1241 s, beta moved from 1.78831 to 1.78889 and dc0 by 0.25 LSB, so 7 is kept. With signoff's start-up file the 1 ns run gave the same beta and codes. At xtrtol=7 the step was tried again on the same train: 2 ns moved dc0 and wake0 by 0.2 and 0.36 LSB and 4 ns moved beta to 1.79272, so the decks keep 1 ns. mdac_settle at ss gave 253.25 and 223.85 ns against 253.0 and 223.9 ns in R10, and adc_pd at ff 0.203 uA as before.
+- Fix: the co-simulated decks set the control variable xtrtol=7, which keeps ngspice's default truncation tolerance for the analog devices. Measured outside CI on train0 at tt (wake0, est0, est1 and dc0 on the cells of R10, without signoff's compatibility mode): 1942 CPU seconds before and 1473 after, with identical records. At xtrtol=14 the run took 1241 s, beta moved from 1.78831 to 1.78889 and dc0 by 0.25 LSB, so 7 is kept. With signoff's start-up file the 1 ns run gave the same beta and codes, and train2 gave equal records with and without xtrtol (215,930 time points without it, 135,057 with it). At xtrtol=7 the step was tried again on the same train: 2 ns moved dc0 and wake0 by 0.2 and 0.36 LSB and 4 ns moved beta to 1.79272, so the decks keep 1 ns. mdac_settle at ss gave 253.25 and 223.85 ns against 253.0 and 223.9 ns in R10, and adc_pd at ff 0.203 uA as before.
