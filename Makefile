@@ -5,7 +5,7 @@ BENCH ?= adc_dc
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout crossings dc-mismatch idle-drift benches clean
+.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout crossings dc-mismatch idle-drift rst-release benches clean
 
 all: sim layout test
 
@@ -66,6 +66,10 @@ crossings: sim
 dc-mismatch: sim layout
 	$(SIGNOFF) sim benches/long/mismatch.toml adc_dc --corner tt --out $(BUILD)/dc_mismatch
 	grep -h '^beta\|^error_lsb\|^fit_error_lsb\|^offset_lsb\|^# estimation' $(BUILD)/dc_mismatch/spec/adc_dc/*/command.log
+
+rst-release: sim layout
+	$(SIGNOFF) sim benches/long/rst_release.toml adc_dc --corner ff --out $(BUILD)/rst_release
+	grep -h '^# dc\|^beta\|^error_lsb' $(BUILD)/rst_release/spec/adc_dc/ff/command.log
 
 idle-drift: sim layout
 	$(SIGNOFF) sim benches/long/idle.toml idle_drift --corner ff --out $(BUILD)/idle_drift

@@ -31,15 +31,16 @@ IDLE_PERIODS = 4
 # TRANSIENTS
 # Each transient wakes the macro once. Its wake-up conversion, if any, opens 5.04 us after en, and the settled
 # conversions follow back to back at 100 kS/s from 30.04 us. Conversion entries are (name, input, cal, force_val).
-# In train2 rst_n is held low with en high through the idle, so its first settled conversion is the one started
-# on the first edge that can take start after the release.
+# With --hold-reset, train2 holds rst_n low with en high through the idle, so its first settled conversion is the
+# one started on the first edge that can take start after the release.
+HOLD_RESET = "--hold-reset" in sys.argv[1:]
 TRANSIENTS = [
     ("train0", ("wake0", WAKE_INPUTS_V[0], 0, 0),
      [("est0", 0.0, 1, 0), ("est1", 0.0, 1, 1), ("dc0", DC_INPUTS_V[0], 0, 0)], False),
     ("train1", ("wake1", WAKE_INPUTS_V[1], 0, 0),
      [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (1, 2, 3)], False),
     ("train2", None,
-     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (4, 5, 6, 7)], True),
+     [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (4, 5, 6, 7)], HOLD_RESET),
 ]
 
 
@@ -177,8 +178,6 @@ Vclk clk_src 0 pwl({pwl(clock(plan, vddd))})
 
 .control
 set num_threads=1
-* The co-simulated sequencer makes ngspice cut trtol to 1 for every device; xtrtol keeps the default of 7.
-set xtrtol=7
 save i(Vdda) i(Vddd) v(valid) {" ".join(f"v(b{index})" for index in range(15))}
 tran {STEP_NS}n {stop}n
 {os.linesep.join(measures)}

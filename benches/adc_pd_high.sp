@@ -19,8 +19,6 @@ Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
 
 .control
 set num_threads=1
-* The co-simulated sequencer makes ngspice cut trtol to 1 for every device; xtrtol keeps the default of 7.
-set xtrtol=7
 save i(Vdda) i(Vddd) v(pre)
 tran 2n 6u
 meas tran ia avg i(Vdda) from=2u to=6u

@@ -28,8 +28,6 @@ Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
 
 .control
 set num_threads=1
-* The co-simulated sequencer makes ngspice cut trtol to 1 for every device; xtrtol keeps the default of 7.
-set xtrtol=7
 save v(vddd) v(xwimbex.outp) v(xwimbex.outn) v(xwimbex.c2)
 tran 0.5n 8.35u
 let residue = v(xwimbex.outp) - v(xwimbex.outn)

@@ -34,8 +34,6 @@ Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
 
 .control
 set num_threads=1
-* The co-simulated sequencer makes ngspice cut trtol to 1 for every device; xtrtol keeps the default of 7.
-set xtrtol=7
 save v(vddd) i(Vrefp_src) i(Vrefn_src) v(xwimbex.smp) v(xwimbex.scm) v(xwimbex.stv) v(xwimbex.con) v(xwimbex.cso)
 + v(xwimbex.cfo) v(xwimbex.rp) v(xwimbex.rn) v(xwimbex.htv) v(xwimbex.hts) v(xwimbex.ors)
 tran 1n 9u

@@ -79,8 +79,6 @@ Xl_ors_3 vcm vcm ors ors_b vdda vss tgate
 
 .control
 set num_threads=1
-* The co-simulated sequencer makes ngspice cut trtol to 1 for every device; xtrtol keeps the default of 7.
-set xtrtol=7
 save v(vddd) v(clk) v(valid) v(dec) v(rp) v(rn) v(e2_trk) v(e1_smp) v(pre)
 + v(b14) v(b13) v(b12) v(b11) v(b10) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 tran 0.5n 15200n

@@ -27,45 +27,47 @@ The design is described in doc/design.md, the review findings in doc/design_revi
 
 ## Results
 
-The MDAC core's two leaves (ota and mdac_array) are drawn, and every bench that holds the core simulates their capacitance extraction. The comparator, the bias generator, the phase generator and the switch drivers are simulated from their schematics. signoff labels a figure "schematic" when any cell of its bench is a schematic, so the Source column below says which parts were extracted. The model rows wait for the real-number model and stand in signoff/pending.
+The MDAC core (the OTA, and the switch, capacitor and CMFB array), the comparator and the bias generator are drawn, and every bench that holds one simulates its capacitance extraction. The phase generator and the switch drivers are simulated from their schematics. signoff labels a figure "schematic" when any cell of its bench is a schematic, so the Source column below says which parts were extracted. The model rows wait for the real-number model and stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB | not measured: adc_dc timed out | tt | extracted core | R10 |
-| dc_linearity | ≤ 2 LSB | not measured: adc_dc timed out | tt / ss / ff | extracted core | R10 |
-| wake_conversion | ≤ 2 LSB | not measured: adc_dc timed out | tt / ss / ff | extracted core | R10 |
-| power | ≤ 0.5 mW | not measured: adc_dc timed out | tt | extracted core | R10 |
-| powerdown_current | ≤ 2 µA | 0.20 µA | ff | schematic | R10 |
-| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.20 µA, 0.20 µA | ff | schematic | R10 |
-| mdac_settling | ≤ 310 ns | 253.0 ns (−20 °C), 223.9 ns (85 °C) | ss | extracted core, schematic phase generator | R10 |
-| mdac_phase_margin | ≥ 60° | 67.97° (−20 °C), 69.64° (85 °C) | ss | extracted core | R10 |
-| ota_stability | ≥ 60° | 70.26° / 67.97° / 70.87° | tt / ss / ff | extracted core | R10 |
-| cmfb_stability | ≥ 60° | 88.48° / 87.42° / 89.27° | tt / ss / ff | extracted core | R10 |
-| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | schematic | R10 |
-| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −28.5 mV, mean + 3σ = +27.9 mV | tt | extracted core, schematic comparator | R10 |
-| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic | R10 |
-| phase_break_before_make | ≥ 0.5 ns | 0.668 ns (ff), 1.151 ns (ss); tt timed out | tt / ss / ff | schematic | R10 |
-| phase_amplify_window | ≥ 313 ns | 314.1 ns (ff), 315.3 ns (ss); tt timed out | tt / ss / ff | schematic | R10 |
-| phase_gap_phi2 | ≤ 2 ns | 0.841 ns (ff), 1.498 ns (ss); tt timed out | tt / ss / ff | schematic | R10 |
-| phase_comparator_to_phi2_fall | ≥ 10 ns | 19.48 ns (ff), 33.76 ns (ss); tt timed out | tt / ss / ff | schematic | R10 |
-| phase_phi2_single_edge | 1 | 1 (ff, ss); tt timed out | tt / ss / ff | schematic | R10 |
-| core_settling (mdac_core) | ≤ 310 ns | 259.5 ns (−20 °C), 227.4 ns (85 °C), listed because the comparator load and the bias are schematics | ss | extracted core | R10 |
+| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R13 (xtrtol=7) |
+| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 6.27 LSB | tt / ss / ff | extracted core, comparator and bias | R13 (xtrtol=7, rst_n held in train2) |
+| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 1.33 LSB | tt / ss / ff | extracted core, comparator and bias | R13 (xtrtol=7) |
+| power | ≤ 0.5 mW | 0.193 mW | tt | extracted core, comparator and bias | R13 |
+| powerdown_current | ≤ 2 µA | 0.204 µA | ff | schematic phase generator | R13 |
+| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R13 |
+| mdac_settling | ≤ 310 ns | 253.4 ns (−20 °C), 223.9 ns (85 °C) | ss | extracted core, schematic phase generator | R13 |
+| mdac_phase_margin | ≥ 60° | 68.00° (−20 °C), 69.67° (85 °C) | ss | extracted core | R13 |
+| ota_stability | ≥ 60° | 70.29° / 68.00° / 70.91° | tt / ss / ff | extracted core | R13 |
+| cmfb_stability | ≥ 60° | 88.48° / 87.42° / 89.28° | tt / ss / ff | extracted core | R13 |
+| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R13 |
+| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −32.6 mV, mean + 3σ = +29.4 mV | tt | extracted core and comparator | R13 |
+| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R13 |
+| phase_break_before_make | ≥ 0.5 ns | 0.863 / 1.177 / 0.668 ns | tt / ss / ff | schematic | R13 |
+| phase_amplify_window | ≥ 313 ns | 314.5 / 315.3 / 314.1 ns | tt / ss / ff | schematic | R13 |
+| phase_gap_phi2 | ≤ 2 ns | 1.041 / 1.498 / 0.841 ns | tt / ss / ff | schematic | R13 |
+| phase_comparator_to_phi2_fall | ≥ 10 ns | 25.53 / 33.64 / 19.41 ns | tt / ss / ff | schematic | R13 |
+| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R13 |
+| core_settling (mdac_core) | ≤ 310 ns | 259.5 ns (−20 °C), 227.4 ns (85 °C) | ss | every cell drawn | R13 |
 | model_sndr | ≥ 58.5 dB | not built | every corner | model | pending |
 | model_sndr_hot (stretch) | ≥ 60 dB | not built | 85 °C | model | pending |
 | model_agreement | ≤ 1 LSB | not built | every corner | model | pending |
 | logic_bench, logic_reset | 0 | not wired into sign-off | tt | Icarus | pending |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, 0 | not built | tt | flow | pending |
 
-The last whole-macro conversions that finished are those of the schematic core before it was drawn (R8 and single runs after it): β 1.7943 at tt, 0.40 LSB at every corner. On the schematic core with the clock stopped between the wake-up and the settled conversions, the estimation pair at tt gave β 1.79428 at both a 1 and a 2 ns step (run outside CI, doc/failures.md). No conversion of the extracted core has finished yet.
+R13 ran two deck changes that failed there and were taken out afterwards, so its conversion rows are not those of the present decks. With xtrtol=7 the co-simulated decks kept ngspice's default truncation tolerance, which cut the run to 65 minutes, and the third adc_dc train held rst_n low through its idle to show a conversion right after an rst_n release. At ff that first conversion was 6.2 LSB off, and without the reset hold the ff conversions still gave 1.6 LSB, against 0.40 LSB at trtol=1 on the schematic core (R8). Both changes are described in doc/failures.md. The present decks run at trtol=1 with no reset hold, as the landing CI of commit a4aaa53 did, and the rst_n release case is kept as a listed miss (`make rst-release`).
 
 The runs:
 
 - R7: `make phase-order` (doc/datasheet.md).
 - R8: `.ci/run` in a clean clone of commit 775b28d, before the core was drawn; SIGNOFF OPEN in 87 minutes.
 - R9: `make cap-readout` (doc/datasheet.md).
-- R10: `.ci/run` in a clean clone of commit 9e16f85 on 2026-12-23 with an empty HOME, in a folder beside the shared lock. It differs from the commit that carries these notes in documents, signoff/pending and the time limits of adc_dc (90 to 115 minutes) and phase_order (15 to 30 minutes). make test passed (855 and 67 sequencer checks, 24 pytest tests). signoff/mdac_core.toml ended SIGNOFF OPEN: DRC in both decks, LVS, extraction and the planted layout fault passed, and core_settling is listed. signoff/wimbex.toml ended SIGNOFF FAIL: the three adc_dc commands had not finished after 90 minutes, each of their nine transients at 42 CPU minutes, and phase_order at tt had not finished after 15 minutes. For 17 of its 94 minutes a `make dc-mismatch` run with nine more transients shared the cores, and was then stopped, so both time-outs were reached under more load than CI has. The whole script took 94 minutes.
+- R10: `.ci/run` in a clean clone of commit 9e16f85 on 2026-12-23; SIGNOFF FAIL in 94 minutes, with adc_dc and phase_order at tt past their time limits.
 - R11: `make crossings` on 2026-12-23, on the cells of R10 (doc/tables/crossings.md): no miss.
 - R12: `signoff sim benches/long/idle.toml idle_drift --corner ff` (the make idle-drift target) on the cells of R10.
+- R13: `.ci/run` in a clean clone of commit eb624d9 on 2026-12-24 with an empty HOME, in a folder beside the shared lock, in 65 minutes (3,890 s). make test passed. signoff/mdac_core.toml ended SIGNOFF PASS with all four leaves drawn. signoff/wimbex.toml ended SIGNOFF FAIL on dc_linearity at ff (6.27 LSB, from the reset hold) and on the planted fault bias_startup_gate, whose patch still changed only the schematic while the benches simulated the drawn bias. The patch now changes the drawing script too; with it applied to a copy, LVS matched and bias_start at tt gave a settled ratio of 0.012, so the row fails as the fault expects. No whole CI run has been made since those repairs.
+- R14: `signoff sim benches/long/mismatch.toml adc_dc --corner tt` (make dc-mismatch) on commit 7e25aa3, with xtrtol=7 and the reset hold (doc/datasheet.md).
 
 ## Quick start
 
@@ -83,6 +85,7 @@ make test            # decoder, offset-fit and sequencer tests
 | `make crossings` | each block's shortest bench at the six corner crossings, written to doc/tables/crossings.md |
 | `make dc-mismatch` | adc_dc at tt on three fixed-seed mismatch samples |
 | `make idle-drift` | the conversion after a 100 ms stopped-clock idle at ff |
+| `make rst-release` | adc_dc at ff with rst_n held low through the idle of the third train, whose first conversion starts right after the release |
 | `make phase-order`, `make cap-readout` | the phase-generator ordering at five corners and the capacitance readout of the array |
 
 `make plots` redraws doc/plots/dc_error.png from the last sign-off run.
@@ -107,15 +110,15 @@ The corners are tt (1.8 V, 27 °C), ss (1.7 V, −20 °C, high resistance and ca
 
 ## CPU time
 
-R10 ran on this 8-core machine, where signoff runs up to eight benches at once and each adc_dc command runs its three transients at once, so about fourteen simulations shared the cores.
+This machine has eight cores. signoff runs up to eight benches at once and each adc_dc command runs its three transients at once, so about fifteen simulations share the cores while adc_dc runs.
 
-| Bench | Time in R10 | Notes |
+| Bench | Time | Notes |
 |---|---|---|
-| adc_dc | over 90 minutes a corner, the three corners at once | three transients a corner, each past 42 CPU minutes when stopped; on the schematic core one such transient took 33 CPU minutes |
-| offset_mc | about 4 CPU minutes a sample, 30 samples at tt | all done within the first 60 minutes |
-| phase_order | 15 minutes at tt was not enough under that load | ss and ff finished |
+| adc_dc | about an hour in R13, the three corners at once | three transients a corner, each about 30 CPU minutes with xtrtol=7. With seven simulations on the machine one transient took 32 CPU minutes at trtol=1 and 25 with xtrtol=7 (doc/failures.md). The landing CI of commit a4aaa53, at trtol=1, took 95 minutes in all |
+| offset_mc | about 1.5 CPU minutes a sample at a 2 ns step, 30 samples at tt | 2.2 minutes at 1 ns |
+| phase_order | a few minutes a corner | |
 | mdac_settle, ota_loop, bias_start, adc_pd, rst_latch | a few minutes each | |
-| signoff/mdac_core.toml | under 2 minutes | DRC, LVS, extraction, the planted fault and core_settle at ss |
+| signoff/mdac_core.toml | about 1 minute | DRC, LVS, extraction, the planted fault and core_settle at ss |
 | make test | under 10 s | pytest and the Icarus benches |
 
-The whole CI run is over its 45-minute budget and is listed in signoff/pending (ci_time). The levers measured on one transient at tt, outside CI, are in doc/failures.md: stopping the clock between the wake-up and the settled conversions was taken, a 4 or 5 ns step and reltol=1e-3 moved β and were not taken, and trtol=20 and reltol=3e-4 held the records but were not tried at twice their value, so they were not taken either. method=gear was slower.
+The whole CI run is over its 45-minute budget and is listed in signoff/pending (ci_time). The levers measured outside CI are in doc/failures.md. Taken: stopping the clock between the wake-up and the settled conversions, and a 2 ns step in offset_mc. Not taken: a 2 to 5 ns step or reltol=1e-3 and 3e-4 in the conversion decks, method=gear, and xtrtol=7, which was taken in R13 and taken out after it.

@@ -11,7 +11,7 @@ WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts �
 | vrefp, vrefn, vcm | input | 1.2, 0.6, 0.9 V | references, each with 100 nF at the pin |
 | clk | input | vddd | 1.6 MHz conversion clock; each half period at least 311.5 ns, so the amplify phase keeps its window |
 | en | input | vddd | low is power-down |
-| rst_n | input | vddd | asynchronous reset of the sequencer to idle |
+| rst_n | input | vddd | asynchronous reset of the sequencer to idle; the first conversion after a release is not yet within the DC row at ff, so a restart should go through en |
 | start | input | vddd | sampled on the rising clock edge; accepted when idle or on the edge that opens cycle 15, and not before pre falls four periods after en rises. A conversion meets the DC row only when it starts at least 5 µs after en rises. After the clock has been stopped with en high, four clock periods should run before start |
 | cal, force_val | input | vddd | estimation conversion of the shorted input, with b1 forced to force_val |
 | bits[14:0] | output | vddd | raw decisions, bits[14] = b1, published with valid |
@@ -34,7 +34,17 @@ The sequencer's own power is not simulated, so the power figures hold the analog
 
 ## Mismatch
 
-`make dc-mismatch` runs adc_dc at tt on three fixed-seed mismatch samples (benches/long/mismatch.toml). Its one run was stopped unfinished to leave the cores to R10, so no mismatch DC figure exists yet, and the item stays in signoff/pending. The offset row is met over 30 mismatch samples at tt in R10: mean − 3σ is −28.5 mV and mean + 3σ is +27.9 mV against ±40 mV, measured at the comparator on the extracted core's outputs.
+`make dc-mismatch` runs adc_dc at tt on three fixed-seed mismatch samples (benches/long/mismatch.toml), with every drawn leaf extracted. R14 ran with two deck changes that were later taken out (xtrtol=7, and rst_n held low through the idle of the third train), so it must be repeated on the present decks. In R14 two samples meet the DC row and the third misses it.
+
+| Sample | β | Largest DC error after the gain fit | Offset | Wake-up error | Power |
+|---|---|---|---|---|---|
+| 1 | 1.78745 | 0.40 LSB | −6.42 LSB | 0.40 LSB | 0.208 mW |
+| 2 | 1.78799 | 0.73 LSB | +1.08 LSB | 0.40 LSB | 0.192 mW |
+| 3 | 1.78866 | 6.73 LSB | −5.22 LSB | 0.40 LSB | 0.188 mW |
+
+In sample 3 the +0.23 V input decodes to code 715 against 708.3 and the −0.41 V input to 164 against 162.1. The residues of the failing conversion do not follow one stage map, and the cause has not been found (review finding B6). The item stays in signoff/pending.
+
+The offset row is met over 30 mismatch samples at tt in R10: mean − 3σ is −28.5 mV and mean + 3σ is +27.9 mV against ±40 mV, measured at the comparator on the extracted core's outputs.
 
 ## MDAC core
 

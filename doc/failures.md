@@ -137,5 +137,12 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 - Fix: not found within the tolerances that hold the records (see the two entries above). The time limits are raised to 115 minutes for adc_dc and 30 for phase_order, which a CI run has not tried yet, and the CI time stays listed in signoff/pending.
 
 ## Truncation tolerance lowered by the co-simulation
-- Failure: every deck with the d_cosim sequencer ran with trtol=1 instead of 7, because ngspice lowers it for the whole circuit as soon as an XSPICE device is present (log line "Reducing trtol to 1 for xspice 'A' devices"). One adc_dc train at tt took 208,000 time points, 45,000 of them rejected.
-- Fix: the co-simulated decks set the control variable xtrtol=7, which keeps ngspice's default truncation tolerance for the analog devices. Measured outside CI on train0 at tt (wake0, est0, est1 and dc0 on the cells of R10, without signoff's compatibility mode): 1942 CPU seconds before and 1473 after, with identical records. At xtrtol=14 the run took 1241 s, beta moved from 1.78831 to 1.78889 and dc0 by 0.25 LSB, so 7 is kept. With signoff's start-up file the 1 ns run gave the same beta and codes, and train2 gave equal records with and without xtrtol (215,930 time points without it, 135,057 with it). At xtrtol=7 the step was tried again on the same train: 2 ns moved dc0 and wake0 by 0.2 and 0.36 LSB and 4 ns moved beta to 1.79272, so the decks keep 1 ns. mdac_settle at ss gave 253.25 and 223.85 ns against 253.0 and 223.9 ns in R10, and adc_pd at ff 0.203 uA as before.
+- Failure: every deck with the d_cosim sequencer runs with trtol=1 instead of 7, because ngspice lowers it for the whole circuit as soon as an XSPICE device is present (log line "Reducing trtol to 1 for xspice 'A' devices"). One adc_dc train at tt took 208,000 time points, 45,000 of them rejected.
+- Tried: the control variable xtrtol=7, which keeps ngspice's default truncation tolerance for the analog devices. On train0 at tt (cells of R10) it took 1473 CPU seconds against 1942 with identical records, and at xtrtol=14 beta moved from 1.78831 to 1.78889. train2 at tt gave equal records with and without it (215,930 time points without, 135,057 with). At xtrtol=7 a 2 ns step moved dc0 and wake0 by 0.2 and 0.36 LSB and 4 ns moved beta to 1.79272. mdac_settle at ss gave 253.25 and 223.85 ns against 253.0 and 223.9 ns in R10, and adc_pd at ff 0.203 uA as before.
+- Failure with it: in the clean-clone run R13 it cut the CI run to 65 minutes, but at ff the eight DC inputs of a run without the reset hold (next entry) gave 1.6 LSB after the gain fit, with -0.41 V at code 164 against 162.1, where the runs at trtol=1 on the schematic core (R8) had given 0.40 LSB at every corner. The tt check had not covered ff.
+- Fix: taken out again. The co-simulated decks run at trtol=1, so the CI time stays over its budget.
+
+## First conversion after an rst_n release
+- Failure: with rst_n held low with en high through the stopped clock and released two edges before start, the first conversion of +0.07 V at ff decoded to 577.9 against 571.9 for the same train without the reset, 6.2 LSB off (R13, and a run outside CI, both with xtrtol=7). At tt the record was the same as without the reset.
+- Cause: not traced yet. rst_n opens every signal switch, and on release pre does not run again, so the OTA and the CMFB restart from the state that the open switches left (review finding 26).
+- Fix: not found. The DC trains of adc_dc no longer hold rst_n, and `make rst-release` keeps the case as a listed miss.
