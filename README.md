@@ -68,7 +68,7 @@ The runs:
 - R12: `signoff sim benches/long/idle.toml idle_drift --corner ff` (the make idle-drift target) on the cells of R10.
 - R13: `.ci/run` in a clean clone of commit eb624d9 on 2026-12-24 with an empty HOME, in a folder beside the shared lock, in 65 minutes (3,890 s). make test passed. signoff/mdac_core.toml ended SIGNOFF PASS with all four leaves drawn. signoff/wimbex.toml ended SIGNOFF FAIL on dc_linearity at ff (6.27 LSB, from the reset hold) and on the planted fault bias_startup_gate, whose patch still changed only the schematic while the benches simulated the drawn bias. The patch now changes the drawing script too; with it applied to a copy, LVS matched and bias_start at tt gave a settled ratio of 0.012, so the row fails as the fault expects. No whole CI run has been made since those repairs.
 - R14: `signoff sim benches/long/mismatch.toml adc_dc --corner tt` (make dc-mismatch) on commit 7e25aa3, with xtrtol=7 and the reset hold (doc/datasheet.md).
-- R15: `signoff sim signoff/wimbex.toml adc_dc --corner C` at tt, ss and ff on the present decks (commit ed81356), outside CI. Its nine transients were still running, past 42 CPU minutes each, when these notes were written, so it gives no figure yet.
+- R15: `signoff sim signoff/wimbex.toml adc_dc --corner C` on the present decks (commit ed81356), outside CI. At tt β 1.78831, 0.40 LSB on the DC inputs and the wake-up conversions, 0.193 mW; at ff β 1.78755, 0.40 LSB and 0.40 LSB, 0.275 mW. The ss corner was still running, past 51 CPU minutes a transient, when these notes were written.
 
 ## Quick start
 
