@@ -87,6 +87,20 @@ def square(cell, layer, cx, cy, size):
     box(cell, layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
+def runner_pads(cell, rx, ys):
+    """met3 pads and via3 from a met4 runner at x rx down to sorted track heights ys, merged where closer than
+    the spacing rule."""
+    group = []
+    for ty in ys + [None]:
+        if group and (ty is None or ty - group[-1] > 0.85):
+            box(cell, "met3", rx - 0.25, group[0] - 0.25, rx + 0.25, group[-1] + 0.25)
+            for gy in group:
+                square(cell, "via3", rx, gy, 0.2)
+            group = []
+        if ty is not None:
+            group.append(ty)
+
+
 # ROW ELEMENTS
 class Mos:
     def __init__(self, kind, nets, w, l, name=""):
@@ -356,16 +370,7 @@ class Layout:
                     high = self.ymax + 1.0
             box(self.cell, "met4", rx - 0.2, low, rx + 0.2, high)
             # met3 pads of one runner merge where they would sit closer than the spacing rule
-            pads = sorted(track_ys.get(net, []))
-            group = []
-            for ty in pads + [None]:
-                if group and (ty is None or ty - group[-1] > 0.85):
-                    box(self.cell, "met3", rx - 0.25, group[0] - 0.25, rx + 0.25, group[-1] + 0.25)
-                    for gy in group:
-                        square(self.cell, "via3", rx, gy, 0.2)
-                    group = []
-                if ty is not None:
-                    group.append(ty)
+            runner_pads(self.cell, rx, sorted(track_ys.get(net, [])))
             self.label_at[net] = (rx, (min(ys) + max(ys)) / 2)
             if net in self.ports:
                 self.cell.add(gdstk.Label(net, (rx, (min(ys) + max(ys)) / 2), layer=TEXT[0], texttype=TEXT[1]))
@@ -670,15 +675,7 @@ class MirrorLayout(Layout):
                     box(self.cell, "met2", min(xs) - 0.2, ty - width / 2, rx + 0.2, ty + width / 2)
                     square(self.cell, "via2", rx, ty, 0.2)
             box(self.cell, "met4", rx - 0.2, ys[0] - 0.35, rx + 0.2, ys[-1] + 0.35)
-            group = []
-            for ty in ys + [None]:
-                if group and (ty is None or ty - group[-1] > 0.85):
-                    box(self.cell, "met3", rx - 0.25, group[0] - 0.25, rx + 0.25, group[-1] + 0.25)
-                    for gy in group:
-                        square(self.cell, "via3", rx, gy, 0.2)
-                    group = []
-                if ty is not None:
-                    group.append(ty)
+            runner_pads(self.cell, rx, ys)
 
 
 def comparator_row(left, centre=(), inward=False):
