@@ -27,6 +27,9 @@ STEP_NS = 1.0
 # cycle that takes start.
 PRE_PERIODS = 8
 IDLE_PERIODS = 4
+# After an rst_n release pre runs again and falls on the fifth edge, and the CMFB then refreshes for six periods
+# before the edge that takes start.
+RELEASE_PERIODS = 12
 
 # TRANSIENTS
 # Each transient wakes the macro once. Its wake-up conversion, if any, opens 5.04 us after en, and the settled
@@ -76,18 +79,18 @@ def steps(initial, changes):
     return points
 
 
-def idle(plan):
+def idle(plan, held=False):
     """Last rising edge before the clock stops, and the first one after it runs again."""
     wake = [opening for (label, _, _, _), opening in plan if label.startswith("wake")]
     settled = [opening for (label, _, _, _), opening in plan if not label.startswith("wake")]
     first_stop = wake[0] + CYCLES + 1 if wake else PRE_PERIODS
-    return first_stop, settled[0] - 1 - IDLE_PERIODS
+    return first_stop, settled[0] - 1 - (RELEASE_PERIODS if held else IDLE_PERIODS)
 
 
-def clock(plan, vddd):
+def clock(plan, held, vddd):
     """Rising-edge indices at which the clock runs: through pre or the wake-up conversion, and from a few periods
     before the settled conversions to the end."""
-    first_stop, resume = idle(plan)
+    first_stop, resume = idle(plan, held)
     last = plan[-1][1] + CYCLES + 1
     running = list(range(0, first_stop + 1)) + list(range(max(resume, first_stop + 1), last + 1))
     points = [(0.0, 0)]
@@ -100,11 +103,10 @@ def clock(plan, vddd):
 
 def reset(plan, held, vddd):
     """rst_n PWL points: released at 50 ns, and if held, low again from the clock stop to the half period after
-    the second edge of the restart. Its two synchronising flops then free the sequencer just before the edge
-    that takes start."""
+    the second edge of the restart, RELEASE_PERIODS before the edge that takes start."""
     points = [(0.0, 0), (50.0, 0), (51.0, vddd)]
     if held:
-        first_stop, resume = idle(plan)
+        first_stop, resume = idle(plan, held)
         fall = edge(first_stop) + PERIOD_NS
         rise = edge(resume + 1) + PERIOD_NS / 2
         points += [(fall, vddd), (fall + 1.0, 0), (rise, 0), (rise + 1.0, vddd)]
@@ -170,7 +172,7 @@ def deck(name, plan, held, vddd, header, netlist, vvp):
 .option klu reltol=1e-4
 
 * CLOCK
-Vclk clk_src 0 pwl({pwl(clock(plan, vddd))})
+Vclk clk_src 0 pwl({pwl(clock(plan, held, vddd))})
 
 {sources(plan, held, vddd)}
 

@@ -26,19 +26,20 @@ module wimbex_seq (
 
   // RESETS AND WAKE-UP
   // en low powers down at once and rst_n low stops the sequencer at once; both release through two flops.
-  // pre falls on the fourth rising edge after the one that first sees en high, so it stays high for at
-  // least four clock periods after en rises.
+  // Either one raises pre, since rst_n leaves the OTA open loop and the CMFB charge wherever the open switches
+  // left it. pre falls on the fourth rising edge after the one that first sees both high, so it stays high for
+  // at least four clock periods after a wake-up or a reset.
   logic [3:0] wake;
   logic [1:0] run;
   logic       core_n;
 
-  always_ff @(posedge clk or negedge en)
-    if (!en) wake <= '0;
-    else     wake <= {wake[2:0], 1'b1};
+  always_ff @(posedge clk or negedge en or negedge rst_n)
+    if (!en || !rst_n) wake <= '0;
+    else               wake <= {wake[2:0], 1'b1};
 
-  always_ff @(posedge clk or negedge en)
-    if (!en) pre <= 1'b1;
-    else     pre <= ~wake[3];
+  always_ff @(posedge clk or negedge en or negedge rst_n)
+    if (!en || !rst_n) pre <= 1'b1;
+    else               pre <= ~wake[3];
 
   always_ff @(posedge clk or negedge en or negedge rst_n)
     if (!en || !rst_n) run <= '0;

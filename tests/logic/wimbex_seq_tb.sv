@@ -239,11 +239,20 @@ module wimbex_seq_tb;
     #1;
     check({e1_smp, e1_cal, e1_thd, e1_hld, e1_rst, e2_trk, e2_amp, e2_rst, force_dec, fval, valid} == '0,
           "rst_n opens every switch at once");
-    check(pre == 1'b0, "rst_n leaves pre low while en is high");
+    check(pre == 1'b1, "rst_n raises pre at once");
     start = 1'b1;
     repeat (3) @(posedge clk);
     #1 check({e1_smp, e1_thd, e1_hld, e1_rst, e2_trk, e2_amp, e2_rst} == '0, "enables stay off while rst_n is low");
+    check(pre == 1'b1, "pre stays high while rst_n is low");
     #100 rst_n = 1'b1;
+    edges = 0;
+    while (pre) begin
+      @(posedge clk);
+      #1 edges++;
+      if (pre) check(!e2_trk && !e1_smp, "start ignored while pre is high after rst_n");
+    end
+    check(edges == 5, $sformatf("pre fell on rising edge %0d after rst_n, expected 5", edges));
+    check(!e2_trk && !e1_smp, "no conversion on the edge that drops pre after rst_n");
     start = 1'b0;
     repeat (3) @(posedge clk);
     @(negedge clk);

@@ -142,7 +142,17 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 - Failure with it: in the clean-clone run R13 it cut the CI run to 65 minutes, but at ff the eight DC inputs of a run without the reset hold (next entry) gave 1.6 LSB after the gain fit, with -0.41 V at code 164 against 162.1, where the runs at trtol=1 on the schematic core (R8) had given 0.40 LSB at every corner. The tt check had not covered ff.
 - Fix: taken out again. The co-simulated decks run at trtol=1, so the CI time stays over its budget.
 
+## Coarse steps traced to two bistable elements
+- Failure: one estimation conversion at tt on the present decks (trtol=1, the extracted core) gave a held residue 21 mV off in cycle 4, the first cycle whose decision fell from 1 to 0, when the step was capped at 8 ns instead of 1 ns (R16, run outside CI). In the same transient run with xtrtol=7, caps of 2, 4 and 8 ns gave β 1.78908, 1.79259 and 1.78298 against 1.78831 at 1 ns and trtol=1.
+- Cause: after a 3.5 ns step on the φ2 ramp, a single 0.25 ns step flipped two bistable elements at once. The Schmitt trigger switched with its input at 1.06 V, inside its hysteresis band (upper threshold about 1.19 V), and the decision latch changed state while its gate was closed, with p2 still high and p1 low. The reference switches therefore moved while Cs and Cf still closed the loop, as in finding 20. Newton started from a point where both states of each element solved the circuit. On silicon neither can leave its state without noise as large as its band, so this is a failure of the simulation, not of the circuit.
+- Fix: none. The decks keep the 1 ns step, which leaves no room for a coarser one. A delay for the late φ2 fall that ends in a fast edge without a bistable band, and a decision latch that Newton can't flip, would be needed before the step can grow.
+
+## Conversion error with xtrtol=7 traced to the residues
+- Failure: with xtrtol=7 the ff conversions gave 1.6 LSB, with −0.41 V at code 163 or 164 against 162.1 (R13 and a run outside CI).
+- Cause: the failing conversion's record differs from the trtol=1 record in b5 only, which at first pointed at a record read at a different moment from the decision that the switches used. A run with the comparator, the decision latch and the outputs saved (R16) showed no late decision, since every comparator input was at least 15 mV from its threshold. Its residues, read 1.5 ns before each comparator clock, leave errors of up to 12 mV against the stage map with one step of memory (r_k = β r_(k−1) + γ r_(k−2) − s_k R − s_(k−1) R2 + c), where the same fit to an estimation conversion at tt and trtol=1 leaves under 0.04 mV (R16). No trtol=1 conversion at ff was traced. The looser truncation tolerance lets the switched-capacitor charge drift by millivolts. A sequencer that reads the decision at the rising edge after the latch has closed gave the same record and 1.6 LSB at ff, and was not taken.
+- Fix: the co-simulated decks keep trtol=1, which ngspice sets because of the XSPICE devices.
+
 ## First conversion after an rst_n release
 - Failure: with rst_n held low with en high through the stopped clock and released two edges before start, the first conversion of +0.07 V at ff decoded to 577.9 against 571.9 for the same train without the reset, 6.2 LSB off (R13, and a run outside CI, both with xtrtol=7). At tt the record was the same as without the reset.
-- Cause: not traced yet. rst_n opens every signal switch, and on release pre does not run again, so the OTA and the CMFB restart from the state that the open switches left (review finding 26).
-- Fix: not found. The DC trains of adc_dc no longer hold rst_n, and `make rst-release` keeps the case as a listed miss.
+- Cause: rst_n opens every signal switch, and on release pre did not run again, so the OTA and the CMFB restarted from the state that the open switches left (review finding 26).
+- Fix: rst_n now raises pre like en, so the precharge runs again on release, and start is taken no earlier than the fifth rising edge after it. With the release ten and a half periods before the edge that takes start, the third train at ff (trtol=1) gave the records of the free-running train for all four conversions, codes 571.73, 708.24, 844.82 and 981.28 with the β of R15 (R18). That run does not separate the precharge from the longer restart, since the old sequencer was not run with the same timing.
