@@ -269,13 +269,13 @@ A reviewer who had no part in the design read the landed netlists, benches and l
      - Supply noise on the ramp can make several crossings and chop φ2 on silicon, and in simulation the edge made the decision latch flip at coarse steps (finding 20).
      - moderate
      - A Schmitt trigger reads the ramp and a buf_2 drives φ2, so the late edge is fast and switches once.
-     - phase_phi2_single_edge row (phase_order with a seeded ±30 mV disturbance on vddd over the ramp) at every corner; the conversion record at 2 and 5 ns steps, run outside CI (doc/failures.md)
+     - phase_phi2_single_edge row (phase_order with a seeded ±30 mV disturbance on vddd over the ramp) at every corner. The conversion record does not hold at coarser steps: at an 8 ns cap the Schmitt trigger and the closed decision latch flipped in one Newton solve (R16, doc/failures.md), so the decks keep the 1 ns step.
    * - B6
-     - One mismatch sample misses the DC row
-     - make dc-mismatch (R14, tt, three fixed-seed samples): samples 1 and 2 give 0.40 and 0.73 LSB, sample 3 gives 6.73 LSB, with +0.23 V at code 715 against 708.3 and −0.41 V at 164 against 162.1. On the failing conversion the residues read 1.5 ns before the comparator fires do not follow one stage map. The conversion before it fits r_k = β r_(k−1) + γ r_(k−2) − s_k R − s_(k−1) R2 + c to under 0.1 mV (β 1.7885, γ 0, R2 −2.5 mV), while the failing one leaves errors up to 13 mV at three steps.
+     - One mismatch sample missed the DC row
+     - make dc-mismatch (R14, tt, three fixed-seed samples) gave 0.40, 0.73 and 6.73 LSB, with +0.23 V at code 715 against 708.3 and −0.41 V at 164 against 162.1 in sample 3. On the failing conversion the residues read 1.5 ns before the comparator fires did not follow one stage map.
      - serious
-     - Cause not found yet. R14 ran with xtrtol=7 and with rst_n held in the third train, both since taken out, and both failing conversions sit in trains that one of them touched, so the run must be repeated on the present decks. Listed as open, first attempt.
-     - open item dc_mismatch (make dc-mismatch)
+     - R14 ran with xtrtol=7 and with rst_n held in the third train. Both were taken out, and xtrtol=7 alone was later shown to break the stage map by up to 12 mV at ff (R16). On the present decks the three samples give 0.40, 0.40 and 0.60 LSB (R17).
+     - make dc-mismatch (R17)
 
 Review of the changed plan
 --------------------------
@@ -296,8 +296,8 @@ The plan with the repairs above (the core split into two leaves, the later early
      - rst_n low with en high leaves no precharge on release
      - With rst_n low every signal switch opens, so the OTA runs open loop in differential mode. On release the sequencer idles (the OTA reset with the CMFB refresh), but pre does not run again, and no run shows a conversion right after rst_n is released. The reviewer's other cases (the clock stopped in power-down, an en pulse shorter than a half period, en rising near a clock edge) are handled by the asynchronous clear of pre and of the sequencer from en and their release through two flops (findings 23 and 24).
      - moderate
-     - Not mended. With rst_n held low through the stopped clock of adc_dc's third train and released two edges before start, the first conversion at ff is 6.2 LSB off (577.9 against 571.9 without the reset, R13 with xtrtol=7). At tt the record was the same as without the reset. Listed as a miss, first attempt.
-     - open item rst_n_release_conversion (make rst-release)
+     - rst_n raises pre as en does, so the precharge runs again on release and start is ignored until pre falls on the fifth rising edge. The datasheet asks for start at least ten periods after the release. With the first attempt (no precharge, start two edges after the release) the first conversion at ff was 6.2 LSB off (R13, xtrtol=7). With the fix and the release ten and a half periods before start, the four conversions of the third train at ff gave the records of the train without the reset (R18).
+     - sequencer testbench (pre after rst_n, start ignored until it falls); make rst-release (R18, third train)
    * - 27
      - The late fall of φ2 runs on passives and the comparator clock on gate delays
      - At slow gates with low resistance and capacitance, or fast gates with high, the two may not track, and the reviewer's assumed spreads leave 1.8 ns where the plan asks 10 ns.

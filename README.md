@@ -68,7 +68,10 @@ The runs:
 - R12: `signoff sim benches/long/idle.toml idle_drift --corner ff` (the make idle-drift target) on the cells of R10.
 - R13: `.ci/run` in a clean clone of commit eb624d9 on 2026-12-24 with an empty HOME, in a folder beside the shared lock, in 65 minutes (3,890 s). make test passed. signoff/mdac_core.toml ended SIGNOFF PASS with all four leaves drawn. signoff/wimbex.toml ended SIGNOFF FAIL on dc_linearity at ff (6.27 LSB, from the reset hold) and on the planted fault bias_startup_gate, whose patch still changed only the schematic while the benches simulated the drawn bias. The patch now changes the drawing script too; with it applied to a copy, LVS matched and bias_start at tt gave a settled ratio of 0.012, so the row fails as the fault expects. No whole CI run has been made since those repairs.
 - R14: `signoff sim benches/long/mismatch.toml adc_dc --corner tt` (make dc-mismatch) on commit 7e25aa3, with xtrtol=7 and the reset hold (doc/datasheet.md).
-- R15: `signoff sim signoff/wimbex.toml adc_dc --corner C` on the present decks (commit ed81356), outside CI. At tt β 1.78831, 0.40 LSB on the DC inputs and the wake-up conversions, 0.193 mW; at ff β 1.78755, 0.40 LSB and 0.40 LSB, 0.275 mW. The ss corner was still running, past 51 CPU minutes a transient, when these notes were written.
+- R15: `signoff sim signoff/wimbex.toml adc_dc --corner C` on the present decks (commit ed81356), outside CI. At tt β 1.78831, 0.40 LSB on the DC inputs and the wake-up conversions, 0.193 mW; at ff β 1.78755, 0.40 LSB and 0.40 LSB, 0.275 mW. The ss corner was stopped unfinished.
+- R16: traces outside CI on the cells of R13, with adc_dc's deck generator and the nodes of the stage, the comparator and the phase generator saved: the second train at ff with xtrtol=7, the first train at tt with xtrtol=7 at 1, 2, 4 and 8 ns caps, and one estimation conversion at tt at trtol=1 with 1 and 8 ns caps (doc/failures.md).
+- R17: `make dc-mismatch` on the decks of commit 7197017 (trtol=1, no reset hold): 0.40, 0.40 and 0.60 LSB (doc/datasheet.md).
+- R18: the third train of `make rst-release` at ff with the sequencer of commit 5b83172, run alone from adc_dc's deck generator on the cells of R15 and decoded with R15's β: the records of the train without the reset.
 
 ## Quick start
 
@@ -86,7 +89,7 @@ make test            # decoder, offset-fit and sequencer tests
 | `make crossings` | each block's shortest bench at the six corner crossings, written to doc/tables/crossings.md |
 | `make dc-mismatch` | adc_dc at tt on three fixed-seed mismatch samples |
 | `make idle-drift` | the conversion after a 100 ms stopped-clock idle at ff |
-| `make rst-release` | adc_dc at ff with rst_n held low through the idle of the third train, whose first conversion starts right after the release |
+| `make rst-release` | adc_dc at ff with rst_n held low through the idle of the third train, whose first conversion starts ten and a half periods after the release |
 | `make phase-order`, `make cap-readout` | the phase-generator ordering at five corners and the capacitance readout of the array |
 
 `make plots` redraws doc/plots/dc_error.png from the last sign-off run.

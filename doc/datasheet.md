@@ -34,15 +34,15 @@ The sequencer's own power is not simulated, so the power figures hold the analog
 
 ## Mismatch
 
-`make dc-mismatch` runs adc_dc at tt on three fixed-seed mismatch samples (benches/long/mismatch.toml), with every drawn leaf extracted. R14 ran with two deck changes that were later taken out (xtrtol=7, and rst_n held low through the idle of the third train), so it must be repeated on the present decks. In R14 two samples meet the DC row and the third misses it.
+`make dc-mismatch` runs adc_dc at tt on three fixed-seed mismatch samples (benches/long/mismatch.toml), with every drawn leaf extracted. Each sample meets the DC row (R17).
 
-| Sample | β | Largest DC error after the gain fit | Offset | Wake-up error | Power |
-|---|---|---|---|---|---|
-| 1 | 1.78745 | 0.40 LSB | −6.42 LSB | 0.40 LSB | 0.208 mW |
-| 2 | 1.78799 | 0.73 LSB | +1.08 LSB | 0.40 LSB | 0.192 mW |
-| 3 | 1.78866 | 6.73 LSB | −5.22 LSB | 0.40 LSB | 0.188 mW |
+| Sample | β | Largest DC error after the gain fit | Largest unrounded fit error | Offset | Wake-up error | Power |
+|---|---|---|---|---|---|---|
+| 1 | 1.78771 | 0.40 LSB | 0.06 LSB | −6.37 LSB | 0.40 LSB | 0.208 mW |
+| 2 | 1.78766 | 0.40 LSB | 0.11 LSB | +1.01 LSB | 0.40 LSB | 0.192 mW |
+| 3 | 1.78866 | 0.60 LSB | 0.10 LSB | −5.22 LSB | 0.40 LSB | 0.189 mW |
 
-In sample 3 the +0.23 V input decodes to code 715 against 708.3 and the −0.41 V input to 164 against 162.1. The residues of the failing conversion do not follow one stage map, and the cause has not been found (review finding B6). The item stays in signoff/pending.
+An earlier run (R14) gave 6.73 LSB on sample 3. It ran with xtrtol=7 and with rst_n held through the idle of the third train, both since taken out (doc/failures.md).
 
 The offset row is met over 30 mismatch samples at tt in R10: mean − 3σ is −28.5 mV and mean + 3σ is +27.9 mV against ±40 mV, measured at the comparator on the extracted core's outputs.
 
