@@ -340,3 +340,49 @@ The plan with the repairs above (the core split into two leaves, the later early
      - minor
      - Restated in the plan. The input settles through 1 kΩ and the sampling switches into 2.7 pF in a few nanoseconds, far inside the shortened S.
      - dc_linearity row (adc_dc)
+
+Review of the precharge on rst_n
+--------------------------------
+
+The change of finding 26 (rst_n raises pre like en) was read against the specification and the plan by a reviewer given only those and a description of the change, by hand analysis and a short cycle-count script of the wake, pre and run flops, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 34
+     - A clock stopped in idle drifts with no precharge
+     - With en and rst_n high the clock stops at ff after a conversion and start is taken on the first edge after the restart. The reviewer took idle for every switch open, as under rst_n.
+     - serious (as read)
+     - No change. In idle the sequencer runs the OTA reset in both phases with the CMFB refresh, and the latches hold that state through a stopped clock, so the OTA is not open loop. What remains is the leakage drift of the CMFB node, which is the listed item idle_drift_conversion (1.02 LSB after 100 ms stopped high, 0.49 LSB with four running periods before start), and the datasheet asks for four running periods after a stopped-clock idle.
+     - make idle-drift (R12); open item idle_drift_conversion
+   * - 35
+     - start is taken one period after pre falls
+     - A start held high through an rst_n release begins a conversion on the sixth edge, before four CMFB refresh periods, and a start pulse before that edge is dropped without notice. The same holds after en (finding 32).
+     - moderate
+     - Kept, as for finding 32. The datasheet asks for start at least ten periods after an rst_n release and 5 µs after en rises, and R18 ran the release case at ten and a half periods. A start before pre falls is ignored, which the sequencer testbench checks.
+     - sequencer testbench (start held through rst_n and through wake-up); R18
+   * - 36
+     - The two-pin asynchronous reset does not synthesise
+     - ``always_ff @(posedge clk or negedge en or negedge rst_n) if (!en || !rst_n)`` fails in Yosys's slang front end ("condition cannot be matched to any signal from the event list"). The run flops had this form before the change.
+     - moderate
+     - wake, pre and run are reset from one net, awake_n = en & rst_n. Yosys (read_slang, synth) now elaborates the sequencer, and the sequencer testbenches pass unchanged.
+     - ``yosys -p "read_slang rtl/wimbex_seq.sv --top wimbex_seq; synth"``, run by hand; the flow rows when the flow is built
+   * - 37
+     - A runt rst_n pulse could clear only some flops
+     - A pulse too short for every flop could clear wake but not run, raising pre for four edges in mid-conversion while the conversion goes on to publish valid.
+     - minor
+     - The datasheet gives a minimum low width of 2 ns for en and rst_n, and the sequencer testbench cuts a conversion with a 2 ns rst_n pulse and checks that no valid follows.
+     - sequencer testbench (2 ns rst_n pulse in cycle 5)
+   * - 38
+     - The precharge length is stated as four periods
+     - pre falls on the fifth rising edge after en or rst_n rises, 2.5 to 3.1 µs depending on the phase of the release.
+     - minor
+     - The design note says that pre stays high for at least four periods and falls on the fifth rising edge.
+     - sequencer testbench (pre falls on edge 5 after en and after rst_n)

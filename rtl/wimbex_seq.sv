@@ -29,21 +29,25 @@ module wimbex_seq (
   // Either one raises pre, since rst_n leaves the OTA open loop and the CMFB charge wherever the open switches
   // left it. pre falls on the fourth rising edge after the one that first sees both high, so it stays high for
   // at least four clock periods after a wake-up or a reset.
+  // One reset net from both pins, since synthesis maps a flop's asynchronous reset from a single signal.
+  logic       awake_n;
   logic [3:0] wake;
   logic [1:0] run;
   logic       core_n;
 
-  always_ff @(posedge clk or negedge en or negedge rst_n)
-    if (!en || !rst_n) wake <= '0;
-    else               wake <= {wake[2:0], 1'b1};
+  assign awake_n = en & rst_n;
 
-  always_ff @(posedge clk or negedge en or negedge rst_n)
-    if (!en || !rst_n) pre <= 1'b1;
-    else               pre <= ~wake[3];
+  always_ff @(posedge clk or negedge awake_n)
+    if (!awake_n) wake <= '0;
+    else          wake <= {wake[2:0], 1'b1};
 
-  always_ff @(posedge clk or negedge en or negedge rst_n)
-    if (!en || !rst_n) run <= '0;
-    else               run <= {run[0], 1'b1};
+  always_ff @(posedge clk or negedge awake_n)
+    if (!awake_n) pre <= 1'b1;
+    else          pre <= ~wake[3];
+
+  always_ff @(posedge clk or negedge awake_n)
+    if (!awake_n) run <= '0;
+    else          run <= {run[0], 1'b1};
 
   assign core_n = run[1];
 

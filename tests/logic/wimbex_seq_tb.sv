@@ -290,6 +290,27 @@ module wimbex_seq_tb;
     join
     check(valid_count == 0, "the conversion cut by an en pulse raises no valid");
 
+    // SHORT RESET PULSE
+    repeat (8) @(posedge clk);
+    start_from_idle(1'b0, 1'b0);
+    repeat (5) @(posedge clk);
+    #100 rst_n = 1'b0;
+    #2 rst_n = 1'b1;
+    #1 check({e1_smp, e1_cal, e1_thd, e1_hld, e1_rst, e2_trk, e2_amp, e2_rst, force_dec, fval} == '0,
+             "a 2 ns rst_n pulse opens every switch");
+    check(pre == 1'b1, "a 2 ns rst_n pulse restarts the precharge");
+    valid_count = 0;
+    fork
+      begin : watch_reset_abort
+        forever @(posedge valid) valid_count = valid_count + 1;
+      end
+      begin
+        repeat (20) @(posedge clk);
+        disable watch_reset_abort;
+      end
+    join
+    check(valid_count == 0, "the conversion cut by an rst_n pulse raises no valid");
+
     $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
