@@ -31,32 +31,32 @@ The MDAC core (the OTA, and the switch, capacitor and CMFB array), the comparato
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R13 (xtrtol=7) |
-| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 6.27 LSB | tt / ss / ff | extracted core, comparator and bias | R13 (xtrtol=7, rst_n held in train2) |
-| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 1.33 LSB | tt / ss / ff | extracted core, comparator and bias | R13 (xtrtol=7) |
-| power | ≤ 0.5 mW | 0.193 mW | tt | extracted core, comparator and bias | R13 |
-| powerdown_current | ≤ 2 µA | 0.204 µA | ff | schematic phase generator | R13 |
-| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R13 |
-| mdac_settling | ≤ 310 ns | 253.4 ns (−20 °C), 223.9 ns (85 °C) | ss | extracted core, schematic phase generator | R13 |
-| mdac_phase_margin | ≥ 60° | 68.00° (−20 °C), 69.67° (85 °C) | ss | extracted core | R13 |
-| ota_stability | ≥ 60° | 70.29° / 68.00° / 70.91° | tt / ss / ff | extracted core | R13 |
-| cmfb_stability | ≥ 60° | 88.48° / 87.42° / 89.28° | tt / ss / ff | extracted core | R13 |
-| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R13 |
-| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −32.6 mV, mean + 3σ = +29.4 mV | tt | extracted core and comparator | R13 |
-| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R13 |
-| phase_break_before_make | ≥ 0.5 ns | 0.863 / 1.177 / 0.668 ns | tt / ss / ff | schematic | R13 |
-| phase_amplify_window | ≥ 313 ns | 314.5 / 315.3 / 314.1 ns | tt / ss / ff | schematic | R13 |
-| phase_gap_phi2 | ≤ 2 ns | 1.041 / 1.498 / 0.841 ns | tt / ss / ff | schematic | R13 |
-| phase_comparator_to_phi2_fall | ≥ 10 ns | 25.53 / 33.64 / 19.41 ns | tt / ss / ff | schematic | R13 |
-| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R13 |
-| core_settling (mdac_core) | ≤ 310 ns | 259.5 ns (−20 °C), 227.4 ns (85 °C) | ss | every cell drawn | R13 |
+| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R19 |
+| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R19 |
+| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R19 |
+| power | ≤ 0.5 mW | 0.193 mW | tt | extracted core, comparator and bias | R19 |
+| powerdown_current | ≤ 2 µA | 0.203 µA | ff | schematic phase generator | R19 |
+| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R19 |
+| mdac_settling | ≤ 310 ns | 253.0 ns (−20 °C), 223.9 ns (85 °C) | ss | extracted core, schematic phase generator | R19 |
+| mdac_phase_margin | ≥ 60° | 68.00° (−20 °C), 69.67° (85 °C) | ss | extracted core | R19 |
+| ota_stability | ≥ 60° | 70.29° / 68.00° / 70.91° | tt / ss / ff | extracted core | R19 |
+| cmfb_stability | ≥ 60° | 88.48° / 87.42° / 89.28° | tt / ss / ff | extracted core | R19 |
+| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R19 |
+| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −32.6 mV, mean + 3σ = +29.4 mV | tt | extracted core and comparator | R19 |
+| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R19 |
+| phase_break_before_make | ≥ 0.5 ns | 0.863 / 1.177 / 0.668 ns | tt / ss / ff | schematic | R19 |
+| phase_amplify_window | ≥ 313 ns | 314.5 / 315.3 / 314.1 ns | tt / ss / ff | schematic | R19 |
+| phase_gap_phi2 | ≤ 2 ns | 1.041 / 1.498 / 0.841 ns | tt / ss / ff | schematic | R19 |
+| phase_comparator_to_phi2_fall | ≥ 10 ns | 25.53 / 33.64 / 19.41 ns | tt / ss / ff | schematic | R19 |
+| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R19 |
+| core_settling (mdac_core) | ≤ 310 ns | 259.5 ns (−20 °C), 227.4 ns (85 °C) | ss | every cell drawn | R19 |
 | model_sndr | ≥ 58.5 dB | not built | every corner | model | pending |
 | model_sndr_hot (stretch) | ≥ 60 dB | not built | 85 °C | model | pending |
 | model_agreement | ≤ 1 LSB | not built | every corner | model | pending |
 | logic_bench, logic_reset | 0 | not wired into sign-off | tt | Icarus | pending |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, 0 | not built | tt | flow | pending |
 
-R13 ran two deck changes that failed there and were taken out afterwards, so its conversion rows are not those of the present decks. With xtrtol=7 the co-simulated decks kept ngspice's default truncation tolerance, which cut the run to 65 minutes, and the third adc_dc train held rst_n low through its idle to show a conversion right after an rst_n release. At ff that first conversion was 6.2 LSB off, and without the reset hold the ff conversions still gave 1.6 LSB, against 0.40 LSB at trtol=1 on the schematic core (R8). Both changes are described in doc/failures.md. The present decks run at trtol=1 with no reset hold, as the landing CI of commit a4aaa53 did, and the rst_n release case is kept as a listed miss (`make rst-release`).
+In R19 the eight DC inputs gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 at tt, ss and ff against the ideal 25.6 to 981.3, so the errors left are those of rounding to whole codes; the largest unrounded error after the gain fit is 0.08, 0.11 and 0.08 LSB. β is 1.78831, 1.78979 and 1.78755. R13 ran two deck changes that were taken out afterwards (xtrtol=7, and rst_n held through the idle of the third train), and both are described in doc/failures.md.
 
 The runs:
 
@@ -66,12 +66,13 @@ The runs:
 - R10: `.ci/run` in a clean clone of commit 9e16f85 on 2026-12-23; SIGNOFF FAIL in 94 minutes, with adc_dc and phase_order at tt past their time limits.
 - R11: `make crossings` on 2026-12-23, on the cells of R10 (doc/tables/crossings.md): no miss.
 - R12: `signoff sim benches/long/idle.toml idle_drift --corner ff` (the make idle-drift target) on the cells of R10.
-- R13: `.ci/run` in a clean clone of commit eb624d9 on 2026-12-24 with an empty HOME, in a folder beside the shared lock, in 65 minutes (3,890 s). make test passed. signoff/mdac_core.toml ended SIGNOFF PASS with all four leaves drawn. signoff/wimbex.toml ended SIGNOFF FAIL on dc_linearity at ff (6.27 LSB, from the reset hold) and on the planted fault bias_startup_gate, whose patch still changed only the schematic while the benches simulated the drawn bias. The patch now changes the drawing script too; with it applied to a copy, LVS matched and bias_start at tt gave a settled ratio of 0.012, so the row fails as the fault expects. No whole CI run has been made since those repairs.
+- R13: `.ci/run` in a clean clone of commit eb624d9 on 2026-12-24 with an empty HOME, in a folder beside the shared lock, in 65 minutes (3,890 s). make test passed. signoff/mdac_core.toml ended SIGNOFF PASS with all four leaves drawn. signoff/wimbex.toml ended SIGNOFF FAIL on dc_linearity at ff (6.27 LSB, from the reset hold) and on the planted fault bias_startup_gate, whose patch still changed only the schematic while the benches simulated the drawn bias. The patch now changes the drawing script too; with it applied to a copy, LVS matched and bias_start at tt gave a settled ratio of 0.012, so the row fails as the fault expects. R19 is the whole CI run after those repairs.
 - R14: `signoff sim benches/long/mismatch.toml adc_dc --corner tt` (make dc-mismatch) on commit 7e25aa3, with xtrtol=7 and the reset hold (doc/datasheet.md).
 - R15: `signoff sim signoff/wimbex.toml adc_dc --corner C` on the present decks (commit ed81356), outside CI. At tt β 1.78831, 0.40 LSB on the DC inputs and the wake-up conversions, 0.193 mW; at ff β 1.78755, 0.40 LSB and 0.40 LSB, 0.275 mW. The ss corner was stopped unfinished.
 - R16: traces outside CI on the cells of R13, with adc_dc's deck generator and the nodes of the stage, the comparator and the phase generator saved: the second train at ff with xtrtol=7, the first train at tt with xtrtol=7 at 1, 2, 4 and 8 ns caps, and one estimation conversion at tt at trtol=1 with 1 and 8 ns caps (doc/failures.md).
 - R17: `make dc-mismatch` on the decks of commit 7197017 (trtol=1, no reset hold): 0.40, 0.40 and 0.60 LSB (doc/datasheet.md).
 - R18: the third train of `make rst-release` at ff with the sequencer of commit 5b83172, run alone from adc_dc's deck generator on the cells of R15 and decoded with R15's β: the records of the train without the reset.
+- R19: `.ci/run` in a clean clone of commit 11f7c07 on 2026-12-24 with an empty HOME, in a folder beside the shared lock, in 74 minutes (4,456 s), exit 0. make test passed. signoff/mdac_core.toml ended SIGNOFF PASS. signoff/wimbex.toml ended SIGNOFF OPEN: every row that has a bench was met and the planted fault bias_startup_gate was caught, and the model, logic and flow rows stand in signoff/pending. The later commits change the sequencer's reset from two pins to one net of both (the same logic in Icarus), add a sequencer test case and change documents.
 
 ## Quick start
 
@@ -118,11 +119,12 @@ This machine has eight cores. signoff runs up to eight benches at once and each 
 
 | Bench | Time | Notes |
 |---|---|---|
-| adc_dc | about an hour in R13, the three corners at once | three transients a corner, each about 30 CPU minutes with xtrtol=7. With seven simulations on the machine one transient took 32 CPU minutes at trtol=1 and 25 with xtrtol=7 (doc/failures.md). The landing CI of commit a4aaa53, at trtol=1, took 95 minutes in all |
-| offset_mc | about 1.5 CPU minutes a sample at a 2 ns step, 30 samples at tt | 2.2 minutes at 1 ns |
-| phase_order | a few minutes a corner | |
-| mdac_settle, ota_loop, bias_start, adc_pd, rst_latch | a few minutes each | |
+| adc_dc | 69 to 73 minutes a corner in R19, the three corners at once | three transients a corner at trtol=1 and a 1 ns step, each about 45 CPU minutes at tt and ff and about 55 at ss |
+| offset_mc | 29 minutes for the 30 samples at tt in R19 | about 1.5 CPU minutes a sample at a 2 ns step, 2.2 at 1 ns |
+| phase_order | 10 minutes for three corners in R19 | |
+| rst_latch, rst_latch_high | 13 and 20 minutes for three corners each in R19 | |
+| mdac_settle, ota_loop, bias_start, adc_pd | a few minutes each | |
 | signoff/mdac_core.toml | about 1 minute | DRC, LVS, extraction, the planted fault and core_settle at ss |
 | make test | under 10 s | pytest and the Icarus benches |
 
-The whole CI run is over its 45-minute budget and is listed in signoff/pending (ci_time). The levers measured outside CI are in doc/failures.md. Taken: stopping the clock between the wake-up and the settled conversions, and a 2 ns step in offset_mc. Not taken: a 2 to 5 ns step or reltol=1e-3 and 3e-4 in the conversion decks, method=gear, and xtrtol=7, which was taken in R13 and taken out after it.
+The whole CI run took 74 minutes in R19 against its 45-minute budget, and is listed in signoff/pending (ci_time) after three recorded attempts. adc_dc's nine transients alone take about 440 CPU minutes, more than 45 minutes of eight cores. The levers measured outside CI are in doc/failures.md. Taken: stopping the clock between the wake-up and the settled conversions, and a 2 ns step in offset_mc. Not taken: xtrtol=7, which was taken in R13 and taken out because it moves the residues by millivolts at ff (R16), a step cap above 1 ns, at which the φ2 Schmitt trigger and the decision latch flip (R16), reltol=1e-3 and 3e-4, and method=gear.

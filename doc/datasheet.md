@@ -1,6 +1,6 @@
 # WIMBEX datasheet
 
-WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts ±0.6 V around 0.9 V at 100 kS/s from a 1.6 MHz clock. The MDAC core (the OTA and the capacitor and switch array) is drawn, and every bench that holds it simulates its capacitance extraction. The comparator, the bias generator and the phase generator are simulated from their schematics with estimated wire loads. Each figure names the bench and the run that made it.
+WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts ±0.6 V around 0.9 V at 100 kS/s from a 1.6 MHz clock. The MDAC core (the OTA and the capacitor and switch array), the comparator and the bias generator are drawn, and every bench that holds one of them simulates its capacitance extraction. The phase generator and the switch drivers are simulated from their schematics with estimated wire loads. Each figure names the bench and the run that made it.
 
 ## Pins
 
@@ -21,12 +21,14 @@ WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts �
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Estimated β | 1.7943 | 1.7961 | 1.7954 | R8 |
-| Largest DC code error after the gain fit, eight inputs | 0.40 LSB | 0.40 LSB | 0.40 LSB | R8 |
-| Code error of the conversions started 5.04 µs after en | 0.40 LSB | 0.40 LSB | 0.40 LSB | R8 |
-| Power from vdda and vddd while converting | 0.188 mW | 0.133 mW | 0.270 mW | R8 |
+| Estimated β | 1.78831 | 1.78979 | 1.78755 | R19 |
+| Largest DC code error after the gain fit, eight inputs | 0.40 LSB | 0.40 LSB | 0.40 LSB | R19 |
+| Largest unrounded error after the gain fit | 0.08 LSB | 0.11 LSB | 0.08 LSB | R19 |
+| Code error of the conversions started 5.04 µs after en | 0.40 LSB | 0.40 LSB | 0.40 LSB | R19 |
+| Offset | −0.06 LSB | −0.05 LSB | −0.09 LSB | R19 |
+| Power from vdda and vddd while converting | 0.193 mW | 0.138 mW | 0.275 mW | R19 |
 
-These conversion figures are from R8, on the schematic core before it was drawn, with the conversions opening 6.29 µs after en. At every corner the eight DC inputs −0.57 to +0.55 V gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 against the ideal 25.6 to 981.3, and the errors left are those of rounding to whole codes. The conversions of the extracted core, opening 30 µs after en with the wake-up runs judged against them, did not finish inside R10's time limit, so no figure of them is given.
+These figures are from the extracted core, comparator and bias, with β, the offset and the gain taken from conversions that open 30.04 µs after en and the two wake-up conversions judged against them. At every corner the eight DC inputs −0.57 to +0.55 V gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 against the ideal 25.6 to 981.3, so the errors left are those of rounding to whole codes. The plot below was drawn from R8, on the schematic core, which gave the same codes at every corner. It was not redrawn, because matplotlib is not installed on this machine.
 
 ![DC code error after the gain fit at tt, ss and ff](plots/dc_error.png)
 
@@ -44,21 +46,21 @@ The sequencer's own power is not simulated, so the power figures hold the analog
 
 An earlier run (R14) gave 6.73 LSB on sample 3. It ran with xtrtol=7 and with rst_n held through the idle of the third train, both since taken out (doc/failures.md).
 
-The offset row is met over 30 mismatch samples at tt in R10: mean − 3σ is −28.5 mV and mean + 3σ is +27.9 mV against ±40 mV, measured at the comparator on the extracted core's outputs.
+The offset row is met over 30 mismatch samples at tt in R19: mean − 3σ is −32.6 mV and mean + 3σ is +29.4 mV against ±40 mV, measured at the comparator on the extracted core's outputs.
 
 ## MDAC core
 
-Power-down draws 0.20 µA from vdda at ff with the clock running, stopped high and stopped low (R10), and the same with vddd at 1.7 V and vdda at 1.9 V (a single run outside CI, design review finding 29).
+Power-down draws 0.20 µA from vdda at ff with the clock running, stopped high and stopped low (R19), and the same with vddd at 1.7 V and vdda at 1.9 V (a single run outside CI, design review finding 29).
 
 
 | Figure | Value | Source | Bench and run |
 |---|---|---|---|
-| Residue settling to 0.05 % in P1, 0.528 V step, core driven alone and loaded by the comparator | 259.5 ns (ss −20 °C), 227.4 ns (ss 85 °C) | extracted core, schematic comparator and bias | core_settle, R10 |
-| Residue settling to 0.05 % in P1, whole macro, 0.48 V step | 253.0 ns (ss −20 °C), 223.9 ns (ss 85 °C) | extracted core | mdac_settle, R10 |
-| Lowest differential loop phase margin (T, T held, H, P and both Ch-open networks) | 70.26° (tt), 67.97° (ss −20 °C), 69.64° (ss 85 °C), 70.87° (ff) | extracted core | ota_loop, R10 |
-| Lowest common-mode loop phase margin | 88.48° (tt), 87.42° (ss), 89.27° (ff) | extracted core | ota_loop, R10 |
-| DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | ota, mdac_array | signoff/mdac_core.toml, R10 |
-| Area | 14,696 µm² (ota), 39,352 µm² (mdac_array) | layout | R10 |
+| Residue settling to 0.05 % in P1, 0.528 V step, core driven alone and loaded by the comparator | 259.5 ns (ss −20 °C), 227.4 ns (ss 85 °C) | every cell drawn | core_settle, R19 |
+| Residue settling to 0.05 % in P1, whole macro, 0.48 V step | 253.0 ns (ss −20 °C), 223.9 ns (ss 85 °C) | extracted core | mdac_settle, R19 |
+| Lowest differential loop phase margin (T, T held, H, P and both Ch-open networks) | 70.29° (tt), 68.00° (ss −20 °C), 69.67° (ss 85 °C), 70.91° (ff) | extracted core | ota_loop, R19 |
+| Lowest common-mode loop phase margin | 88.48° (tt), 87.42° (ss), 89.28° (ff) | extracted core | ota_loop, R19 |
+| DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | ota, mdac_array, comparator, bias | signoff/mdac_core.toml, R19 |
+| Area | 14,696 µm² (ota), 39,352 µm² (mdac_array), 1,829 µm² (comparator), 2,210 µm² (bias) | layout | R19 |
 
 ![Layout of the MDAC core's leaves](plots/core_layout.png)
 
@@ -83,7 +85,7 @@ Power-down draws 0.20 µA from vdda at ff with the clock running, stopped high a
 | Phase generator | crossings of the squared φ2 under a 30 mV disturbance on vddd | 1 at every corner and crossing | phase_order, R10 and R11 |
 | Phase generator | size | 87 cells: 8 enable latches and the decision latch as resettable latches (dlrtp_1), one res_high_po and one MIM capacitor | cells/phasegen.spice |
 
-The OTA, comparator, switch and bias figures marked as development runs predate the drawn core and come from single `signoff sim` runs on the schematic. The phase_order figures at tt did not finish in R10.
+The OTA, comparator, switch and bias figures marked as development runs predate the drawn core and come from single `signoff sim` runs on the schematic. The phase_order figures at tt did not finish in R10. In R19 they are 0.863 ns break before make, 314.5 ns amplify window, 1.041 ns gap and 25.53 ns from the comparator clock to the late fall.
 
 ## Corner crossings
 
@@ -118,3 +120,6 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 - R10: `.ci/run` in a clean clone of commit 9e16f85, 2026-12-23, described in the README.
 - R11: `make crossings`, 2026-12-23, on the cells of R10 (doc/tables/crossings.md).
 - R12: `make idle-drift`'s configuration, `signoff sim benches/long/idle.toml idle_drift --corner ff`, 2026-12-23, on the cells of R10.
+- R17: `make dc-mismatch` on 2026-12-24, on the decks of commit 7197017.
+- R18: the third train of `make rst-release` at ff, 2026-12-24, described in the README.
+- R19: `.ci/run` in a clean clone of commit 11f7c07, 2026-12-24, described in the README.

@@ -49,7 +49,7 @@ The sequencer updates the φ2 enables on the rising edge and the φ1 enables on 
 
 ## Power-down and wake-up
 
-With en low the bias stops every current, the OTA's bias gates go to their off rails, the comparator clock is held low and every signal switch is open: every latch of the phase generator (the eight enable latches and the decision latch) is a resettable latch cleared while en or rst_n is low, straight from the pins, so the switches open without a clock edge and without the sequencer, and the power-up operating point has no path from the reference pins through the array. The sequencer is held in reset with pre high. While pre is high, static switches hold the OTA outputs and both plates of every CMFB capacitor at vcm and at the CMFB reference. pre stays high for at least four clock periods and falls on the fifth rising edge after en rises, and start is ignored until it falls. en and rst_n reach the sequencer's wake-up flops through one reset net, their AND, because synthesis maps an asynchronous reset from a single signal. A conversion started 5 µs after en rises met the DC row on the schematic core; on the extracted core that run has not finished yet.
+With en low the bias stops every current, the OTA's bias gates go to their off rails, the comparator clock is held low and every signal switch is open: every latch of the phase generator (the eight enable latches and the decision latch) is a resettable latch cleared while en or rst_n is low, straight from the pins, so the switches open without a clock edge and without the sequencer, and the power-up operating point has no path from the reference pins through the array. The sequencer is held in reset with pre high. While pre is high, static switches hold the OTA outputs and both plates of every CMFB capacitor at vcm and at the CMFB reference. pre stays high for at least four clock periods and falls on the fifth rising edge after en rises, and start is ignored until it falls. en and rst_n reach the sequencer's wake-up flops through one reset net, their AND, because synthesis maps an asynchronous reset from a single signal. A conversion started 5 µs after en rises meets the DC row at every corner on the extracted core (R19).
 
 rst_n low with en high opens every signal switch in the same way, holds the sequencer idle and raises pre, because the OTA runs open loop while every switch is open and the CMFB charge is left wherever the open switches put it. pre falls on the fifth rising edge after the release, as after en, and start is ignored until then. A conversion should start at least ten periods after the release, so that the common-mode loop has refreshed for four periods after the precharge (`make rst-release`). With rst_n held low through a stopped clock at ff and released ten and a half periods before the edge that takes start, the four conversions after the release gave the records of the same train without the reset (R18).
 
