@@ -141,8 +141,34 @@ module wimbex_seq_tb;
     #1;
   endtask
 
-  initial begin
+  // Waits for pre to fall after en or rst_n rises with start held high, checking that no conversion begins.
+  task automatic precharge_holds_start(input string after);
     int edges;
+    edges = 0;
+    while (pre) begin
+      @(posedge clk);
+      #1 edges++;
+      if (pre) check(!e2_trk && !e1_smp, $sformatf("start ignored while pre is high after %s", after));
+    end
+    check(edges == 5, $sformatf("pre fell on rising edge %0d after %s, expected 5", edges, after));
+    check(!e2_trk && !e1_smp, $sformatf("no conversion on the edge that drops pre after %s", after));
+  endtask
+
+  // Counts valid pulses over the next twenty rising edges.
+  task automatic count_valid(output int count);
+    count = 0;
+    fork
+      begin : watch
+        forever @(posedge valid) count++;
+      end
+      begin
+        repeat (20) @(posedge clk);
+        disable watch;
+      end
+    join
+  endtask
+
+  initial begin
     int valid_count;
     int valid_spacing_ok;
     real last_valid;
@@ -158,14 +184,7 @@ module wimbex_seq_tb;
     @(posedge clk);
     #200 en = 1'b1;
     start = 1'b1;
-    edges = 0;
-    while (pre) begin
-      @(posedge clk);
-      #1 edges++;
-      if (pre) check(!e2_trk && !e1_smp, "start ignored while pre is high");
-    end
-    check(edges == 5, $sformatf("pre fell on rising edge %0d after en, expected 5", edges));
-    check(!e2_trk && !e1_smp, "no conversion on the edge that drops pre");
+    precharge_holds_start("en");
     @(posedge clk);
     #1 check(!e2_trk, "start seen on the first edge with pre low opens cycle 0 one edge later");
     @(negedge clk);
@@ -245,14 +264,7 @@ module wimbex_seq_tb;
     #1 check({e1_smp, e1_thd, e1_hld, e1_rst, e2_trk, e2_amp, e2_rst} == '0, "enables stay off while rst_n is low");
     check(pre == 1'b1, "pre stays high while rst_n is low");
     #100 rst_n = 1'b1;
-    edges = 0;
-    while (pre) begin
-      @(posedge clk);
-      #1 edges++;
-      if (pre) check(!e2_trk && !e1_smp, "start ignored while pre is high after rst_n");
-    end
-    check(edges == 5, $sformatf("pre fell on rising edge %0d after rst_n, expected 5", edges));
-    check(!e2_trk && !e1_smp, "no conversion on the edge that drops pre after rst_n");
+    precharge_holds_start("rst_n");
     start = 1'b0;
     repeat (3) @(posedge clk);
     @(negedge clk);
@@ -278,16 +290,7 @@ module wimbex_seq_tb;
     #1 check({e1_smp, e1_cal, e1_thd, e1_hld, e1_rst, e2_trk, e2_amp, e2_rst, force_dec, fval} == '0,
              "a 2 ns en pulse opens every switch");
     check(pre == 1'b1, "a 2 ns en pulse restarts the wake-up count");
-    valid_count = 0;
-    fork
-      begin : watch_abort
-        forever @(posedge valid) valid_count = valid_count + 1;
-      end
-      begin
-        repeat (20) @(posedge clk);
-        disable watch_abort;
-      end
-    join
+    count_valid(valid_count);
     check(valid_count == 0, "the conversion cut by an en pulse raises no valid");
 
     // SHORT RESET PULSE
@@ -299,16 +302,7 @@ module wimbex_seq_tb;
     #1 check({e1_smp, e1_cal, e1_thd, e1_hld, e1_rst, e2_trk, e2_amp, e2_rst, force_dec, fval} == '0,
              "a 2 ns rst_n pulse opens every switch");
     check(pre == 1'b1, "a 2 ns rst_n pulse restarts the precharge");
-    valid_count = 0;
-    fork
-      begin : watch_reset_abort
-        forever @(posedge valid) valid_count = valid_count + 1;
-      end
-      begin
-        repeat (20) @(posedge clk);
-        disable watch_reset_abort;
-      end
-    join
+    count_valid(valid_count);
     check(valid_count == 0, "the conversion cut by an rst_n pulse raises no valid");
 
     $display("failures = %0d", failed);
