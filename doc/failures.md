@@ -154,5 +154,10 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 
 ## First conversion after an rst_n release
 - Failure: with rst_n held low with en high through the stopped clock and released two edges before start, the first conversion of +0.07 V at ff decoded to 577.9 against 571.9 for the same train without the reset, 6.2 LSB off (R13, and a run outside CI, both with xtrtol=7). At tt the record was the same as without the reset.
-- Cause: rst_n opens every signal switch, and on release pre did not run again, so the OTA and the CMFB restarted from the state that the open switches left (review finding 26).
+- Cause: most likely that rst_n opens every signal switch and on release pre did not run again, so the OTA and the CMFB restarted from the state that the open switches left (review finding 26). The run of the fix below does not separate this from the later start.
 - Fix: rst_n now raises pre like en, so the precharge runs again on release, and start is taken no earlier than the fifth rising edge after it. With the release ten and a half periods before the edge that takes start, the third train at ff (trtol=1) gave the records of the free-running train for all four conversions, codes 571.73, 708.24, 844.82 and 981.28 with the β of R15 (R18). That run does not separate the precharge from the longer restart, since the old sequencer was not run with the same timing.
+
+## Sequencer reset that does not synthesise
+- Failure: Yosys's slang front end refused the sequencer ("condition cannot be matched to any signal from the event list") at the flops reset by `negedge en or negedge rst_n` with `if (!en || !rst_n)`. Icarus simulated the form, so only synthesis showed it (review finding 36).
+- Cause: synthesis maps a flop's asynchronous reset from a single signal in the sensitivity list, and the run flops had two since they were written.
+- Fix: wake, pre and run are reset from one net, awake_n = en & rst_n. The sequencer now elaborates and synthesises (`yosys -p "read_slang rtl/wimbex_seq.sv --top wimbex_seq; synth"`, run by hand), and the sequencer testbenches pass.
