@@ -100,10 +100,10 @@ def leak_deck(level, vddd, header, netlist):
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
 Vss vss 0 0
-Vrefp_src refp_src 0 1.2
+Vrefp_src refp_src 0 1.225
 Rrefp refp_src vrefp 50
 Crefp vrefp 0 100n
-Vrefn_src refn_src 0 0.6
+Vrefn_src refn_src 0 0.575
 Rrefn refn_src vrefn 50
 Crefn vrefn 0 100n
 Vcm_src cm_src 0 0.9

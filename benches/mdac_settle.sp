@@ -3,8 +3,8 @@ wimbex residue settling in the amplify phase
 .include cells/wimbex.spice
 
 * ESTIMATION CONVERSION
-* b1 forced to 1 on a shorted input, so P1 steps the residue by the full reference weight, about -0.48 V.
-* The macro cannot decide 1 on a residue below its threshold, so the 0.533 V step of a residue at the edge of
+* b1 forced to 1 on a shorted input, so P1 steps the residue by the full reference weight, about -0.52 V.
+* The macro cannot decide 1 on a residue below its threshold, so the 0.578 V step of a residue at the edge of
 * the redundancy window is taken by core_settle, which drives the core alone.
 .param vin=0 cal=1 force=1 t_en=400n t_start=3650n
 .include benches/fixture.spice

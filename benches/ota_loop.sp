@@ -7,10 +7,10 @@ Vddd vddd 0 {vddd}
 Vvcm vcm_src 0 0.9
 Rvcm vcm_src vcm 50
 Cvcm vcm 0 100n
-Vvrp vrefp_src 0 1.2
+Vvrp vrefp_src 0 1.225
 Rvrp vrefp_src vrefp 50
 Cvrp vrefp 0 100n
-Vvrn vrefn_src 0 0.6
+Vvrn vrefn_src 0 0.575
 Rvrn vrefn_src vrefn 50
 Cvrn vrefn 0 100n
 Vvss vss 0 0

@@ -8,9 +8,9 @@ rgateb gb_on 0 50
 roffgate g_off 0 50
 roffgateb vddd gb_off 50
 
-* ON RESISTANCE AT 0.6, 0.9 AND 1.2 V
-vlow_a low_sa 0 0.6
-vlow_b low_sb 0 0.59
+* ON RESISTANCE AT VREFN, VCM AND VREFP
+vlow_a low_sa 0 0.575
+vlow_b low_sb 0 0.565
 rlow_a low_sa low_a 50
 rlow_b low_sb low_b 50
 xlow low_a low_b g_on gb_on vdda 0 tgate
@@ -21,8 +21,8 @@ rmid_a mid_sa mid_a 50
 rmid_b mid_sb mid_b 50
 xmid mid_a mid_b g_on gb_on vdda 0 tgate
 
-vhigh_a high_sa 0 1.2
-vhigh_b high_sb 0 1.19
+vhigh_a high_sa 0 1.225
+vhigh_b high_sb 0 1.215
 rhigh_a high_sa high_a 50
 rhigh_b high_sb high_b 50
 xhigh high_a high_b g_on gb_on vdda 0 tgate

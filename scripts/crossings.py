@@ -214,7 +214,7 @@ def write(path, config, names, figures, results, rows, started, wall, invocation
         "prints a figure more than once (the loop networks of ota_loop, the three voltages of tgate_ron, the two "
         "start-ups of bias_start), a limited figure shows its worst value and any other its range. A miss is "
         "marked **MISS** and a run that failed or printed nothing **FAILED**. Note that mdac_settle takes the "
-        "step of the estimation conversion (about -0.48 V), not the 0.533 V step at the edge of the redundancy window.",
+        "step of the estimation conversion (about -0.52 V), not the 0.578 V step at the edge of the redundancy window.",
         "",
         "| Bench | Figure | Limit | " + " | ".join(crossings) + " |",
         "|---|---|---|" + "---|" * len(crossings),

@@ -122,7 +122,7 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 ## Tolerances tried for speed
 - Failure: the estimation pair at tt with reltol=1e-3 at a 1 ns step gave beta 1.74918 against 1.79428, so the default tolerance is still out (finding 22).
 - Measured on one estimation-pair transient at tt (two conversions from 30 us after en, the clock stopped in between): trtol=20 held both records and took 11 % less CPU, reltol=3e-4 held them and took 23 % less, and method=gear was slower. Neither tolerance was tried at twice its value, so neither is taken.
-- offset_mc steps at 2 ns. On mismatch sample 1 of R10, 1, 2 and 4 ns gave an offset of -0.5356, -0.5346 and -0.5381 mV, and the 2 ns run took 88 CPU seconds against 129. The same deck run without signoff's ngspice start-up file (ngbehavior=hsa) gave -12.35 mV. The cause of that difference was not traced, and the levers are measured with signoff's start-up file.
+- offset_mc steps at 2 ns. On mismatch sample 1 of R10, 1, 2 and 4 ns gave an offset of -0.5356, -0.5346 and -0.5381 mV, and the 2 ns run took 88 CPU seconds against 129. The same deck run without signoff's ngspice start-up file (ngbehavior=hsa) gave -12.35 mV. The cause of that difference was not traced, and the levers are measured with signoff's start-up file. The kit's own ngspice start-up file sets the same ngbehavior=hsa (BSIM compatibility for nf against W), so a run without it does not use the kit's model, and the sign-off figure is the kit's.
 - The trtol=20 run had no effect on the step control, because the co-simulated sequencer makes ngspice lower trtol to 1 (see the next entry). Its identical records and its 11 % came from the load of the machine, not from the option.
 
 ## First conversion after a stopped-clock idle
