@@ -25,20 +25,20 @@ OTA = {
     "MB1": ("n", "vbp ibias vss", 1.43, 1, 1),
     "MB2": ("n", "vbpc ibias vss", 1.43, 1, 1),
     "MPD": ("p", "pd1 vbp vdda", 1.9, 2, 1),
-    "MPE": ("p", "vbp vbpc pd1", 6, 0.5, 1),
+    "MPE": ("p", "vbp vbpc pd1", 8.4, 0.7, 1),
     "MPC": ("p", "vbpc vbpc vdda", 0.42, 1.45, 1),
     "MP3": ("p", "vbnc vbp vdda", 1.9, 2, 1),
     "MNC": ("n", "vbnc vbnc vss", 0.42, 3.8, 1),
-    "MP4": ("p", "sb1 vbp vdda", 2.5, 2, 1),
-    "MP4C": ("p", "vbn vbpc sb1", 8, 0.5, 1),
-    "MNB": ("n", "nb1 vbn vss", 1.31, 2, 1),
-    "MNBC": ("n", "vbn vbnc nb1", 2, 1, 1),
-    "RP": ("p", "rf vref vdda", 8.75, 2, 1),
+    "MP4": ("p", "sb1 vbp vdda", 1.9, 2, 3),
+    "MP4C": ("p", "vbn vbpc sb1", 25, 0.7, 1),
+    "MNB": ("n", "nb1 vbn vss", 6.3, 2, 1),
+    "MNBC": ("n", "vbn vbnc nb1", 4.8, 1, 1),
+    "RP": ("p", "rf vref vdda", 20.25, 1.5, 1),
     "RI": ("nl", "rf vcm rt", 5.25, 1, 1),
     "RT": ("n", "rt ibias vss", 1.43, 1, 2),
-    "RC": ("p", "vref vbpc rf", 8, 0.5, 1),
-    "RN": ("n", "vref vbnc rm", 2, 1, 1),
-    "RS": ("n", "rm vbn vss", 1.31, 2, 1),
+    "RC": ("p", "vref vbpc rf", 25, 0.7, 1),
+    "RN": ("n", "vref vbnc rm", 4.8, 1, 1),
+    "RS": ("n", "rm vbn vss", 6.3, 2, 1),
     "SB0": ("n", "ibias enb vss", 1, 0.15, 1),
     "SNC": ("n", "vbnc enb vss", 1, 0.15, 1),
     "SBN": ("n", "vbn enb vss", 1, 0.15, 1),
@@ -48,14 +48,14 @@ OTA = {
     "MT": ("n", "tail ibias vss", 1.43, 1, 32),
     "M1": ("nl", "foldn inp tail", 5.25, 1, 8),
     "M2": ("nl", "foldp inn tail", 5.25, 1, 8),
-    "MP1": ("p", "foldp cmg vdda", 8.75, 2, 8),
-    "MP2": ("p", "foldn cmg vdda", 8.75, 2, 8),
-    "MC1": ("p", "outp vbpc foldp", 8, 0.5, 8),
-    "MC2": ("p", "outn vbpc foldn", 8, 0.5, 8),
-    "MN1": ("n", "outp vbnc midp", 2, 1, 8),
-    "MN2": ("n", "outn vbnc midn", 2, 1, 8),
-    "MS1": ("n", "midp vbn vss", 1.31, 2, 8),
-    "MS2": ("n", "midn vbn vss", 1.31, 2, 8),
+    "MP1": ("p", "foldp cmg vdda", 20.25, 1.5, 8),
+    "MP2": ("p", "foldn cmg vdda", 20.25, 1.5, 8),
+    "MC1": ("p", "outp vbpc foldp", 25, 0.7, 8),
+    "MC2": ("p", "outn vbpc foldn", 25, 0.7, 8),
+    "MN1": ("n", "outp vbnc midp", 4.8, 1, 8),
+    "MN2": ("n", "outn vbnc midn", 4.8, 1, 8),
+    "MS1": ("n", "midp vbn vss", 6.3, 2, 8),
+    "MS2": ("n", "midn vbn vss", 6.3, 2, 8),
 }
 OTA_CAP = 14  # XCCP and XCCN, w = l
 
@@ -460,6 +460,42 @@ def matched(name, devices):
     return [dummy(kind, w, l)] + devices + [dummy(kind, w, l)]
 
 
+class TallTap(Tap):
+    """A well tap as tall as its row, contacted along its whole height."""
+
+    def __init__(self, kind, net, height):
+        super().__init__(kind, net)
+        self.height = self.w = height
+
+    def draw(self, cell, x, y, row):
+        box(cell, "tap", x, y, x + self.width, y + self.height)
+        cx = x + self.width / 2
+        count = int((self.height - 0.12 - 0.17) / 0.36 + 1e-6) + 1
+        span = (count - 1) * 0.36 + 0.17
+        y0 = snap(y + (self.height - span) / 2)
+        for i in range(count):
+            square(cell, "licon", cx, y0 + 0.085 + i * 0.36, 0.17)
+            square(cell, "mcon", cx, y0 + 0.085 + i * 0.36, 0.17)
+        box(cell, "li", cx - 0.085, y0 - 0.08, cx + 0.085, y0 + span + 0.08)
+        row.up(cx, y0 - 0.06, self.net)
+
+
+def tall_row(layout, elements):
+    """A PMOS row whose taps span its height: above a short tap, diffusion in a row this tall lies
+    farther than the latch-up rule's 15 um from it."""
+    height = max(e.height for e in elements)
+    tap = lambda: TallTap("ntap", "vdda", height)
+    out, run = [tap()], 0.0
+    for element in elements:
+        if run + element.width > TAP_EVERY:
+            out.append(tap())
+            run = 0.0
+        out.append(element)
+        run += element.width + GAP
+    out.append(tap())
+    layout.mos_row(out, taps=False)
+
+
 def draw_ota(frame=None):
     layout = Layout("ota", OTA_PORTS, OTA_LEFT, OTA_RIGHT, ("top", set(SHARED.values())), frame)
     tail = fingers("MT")
@@ -473,9 +509,9 @@ def draw_ota(frame=None):
         pair += fingers("M1", 1) + fingers("M2", 2) + fingers("M1", 1)
     layout.mos_row(matched("M1", pair) + fingers("RI"))
     cascodes = fingers("MP4C") + fingers("RC") + interleave(fingers("MC1"), fingers("MC2"))
-    layout.mos_row(matched("MC1", cascodes) + fingers("MPE"))
+    tall_row(layout, matched("MC1", cascodes) + fingers("MPE"))
     bias_p = [d for n in ("MPD", "MP3", "MP4", "MPC", "MEP", "SRF", "SBP", "SPC") for d in fingers(n)]
-    layout.mos_row(matched("MP1", fingers("RP") + interleave(fingers("MP1"), fingers("MP2"))) + bias_p)
+    tall_row(layout, matched("MP1", fingers("RP") + interleave(fingers("MP1"), fingers("MP2"))) + bias_p)
     layout.cap_row([("outp", "vss", "left"), ("outn", "vss", "right")], size=OTA_CAP)
     return layout
 
