@@ -7,8 +7,11 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "host"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from wimbex_host import DecodeError, LSB_V, code, estimate_beta, fit_gain, offset, reconstruct  # noqa: E402
+from model_blocks import block_parameters  # noqa: E402
+from model_run import run_model  # noqa: E402
 
 DC_INPUTS_V = [-0.57, -0.41, -0.25, -0.09, 0.07, 0.23, 0.39, 0.55]
 WAKE_INPUTS_V = [-0.57, 0.55]
@@ -44,6 +47,17 @@ TRANSIENTS = [
      [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (1, 2, 3)], False),
     ("train2", None,
      [(f"dc{index}", DC_INPUTS_V[index], 0, 0) for index in (4, 5, 6, 7)], HOLD_RESET),
+]
+
+# With --range-ends one transient converts the estimation pair, the two ends of the full scale and two points at
+# half scale that hold the gain fit, outside sign-off, to show that an offset part still converts the whole 1.2 V
+# peak-to-peak range.
+RANGE_ENDS = "--range-ends" in sys.argv[1:]
+END_INPUTS_V = [-0.6, -0.3, 0.3, 0.6]
+RANGE_TRANSIENTS = [
+    ("range", None,
+     [("est0", 0.0, 1, 0), ("est1", 0.0, 1, 1)] + [(f"end{index}", volt, 0, 0) for index, volt in enumerate(END_INPUTS_V)],
+     False),
 ]
 
 
@@ -196,6 +210,22 @@ Aseq [d_dec d_force_val d_cal d_start d_en d_rst_n d_clk]
 .model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=0.1n"""
 
 
+# DECODING
+# The model converts the estimation pair and the eight DC inputs with its noise off, and both sides are decoded
+# alike: beta and the offset from their own pair, the gain fitted on their own eight DC points.
+MODEL_LABELS = ["est0", "est1"] + [f"dc{index}" for index in range(len(DC_INPUTS_V))]
+MODEL_CONVERSIONS = [(0.0, 1, 0), (0.0, 1, 1)] + [(volt, 0, 0) for volt in DC_INPUTS_V]
+
+
+def decode(records):
+    """beta, offset and the eight DC reconstructions of one converter, with the gain fit (gain, worst code error,
+    worst unrounded error)."""
+    beta = estimate_beta(records["est0"], records["est1"])
+    zero = offset(records["est0"], records["est1"], beta)
+    xs = [reconstruct(records[f"dc{index}"], beta) - zero for index in range(len(DC_INPUTS_V))]
+    return beta, zero, xs, fit_gain(xs, DC_INPUTS_V)
+
+
 # RUN AND READ
 def level(value, threshold, label):
     volt = float(value)
@@ -246,42 +276,81 @@ def main():
     jobs = int(os.environ.get("WIMBEX_JOBS", str(len(TRANSIENTS))))
     vvp = build_sequencer(folder)
 
+    if RANGE_ENDS:
+        return range_ends(folder, header, netlist, vddd, vvp)
+
     work = []
     for name, wake, settled, held in TRANSIENTS:
         plan = schedule(wake, settled)
         labels = [conversion[0] for conversion, _ in plan]
         text = deck(name, plan, held, vddd, header, netlist, vvp)
         work.append((name, os.path.join(folder, name), text, labels, vddd))
+    # The model's block runs go one at a time beside the three transients, which set the bench's time.
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs + 1) as pool:
+        blocks = pool.submit(block_parameters, os.path.join(folder, "blocks"), header, netlist, 1)
         for found in pool.map(simulate, work):
             results.update(found)
+        params = blocks.result()
 
     try:
-        beta = estimate_beta(results["est0"][0], results["est1"][0])
-        zero = offset(results["est0"][0], results["est1"][0], beta)
+        beta, zero, xs, (gain, error, fit_error) = decode({label: record for label, (record, _, _) in results.items()})
+        model_records = run_model(os.path.join(folder, "model"), params, MODEL_CONVERSIONS, noise=False)
+        model_beta, _, model_xs, (model_gain, _, _) = decode(dict(zip(MODEL_LABELS, model_records)))
     except DecodeError as failure:
         print(f"adc_dc: {failure}", file=sys.stderr)
         return 1
-    xs = [reconstruct(results[f"dc{index}"][0], beta) - zero for index in range(len(DC_INPUTS_V))]
-    gain, error, fit_error = fit_gain(xs, DC_INPUTS_V)
+    codes = [code(x, gain) for x in xs]
+    model_codes = [code(x, model_gain) for x in model_xs]
     wake = [abs(code(reconstruct(results[f"wake{index}"][0], beta) - zero, gain) - 512 - volt / LSB_V)
             for index, volt in enumerate(WAKE_INPUTS_V)]
     power = [vdd * results[f"dc{index}"][1] + vddd * results[f"dc{index}"][2] for index in range(len(DC_INPUTS_V))]
 
     for index, volt in enumerate(DC_INPUTS_V):
-        print(f"# dc {volt:+.2f} V record {results[f'dc{index}'][0]} code {code(xs[index], gain)} "
+        print(f"# dc {volt:+.2f} V record {results[f'dc{index}'][0]} code {codes[index]} "
               f"ideal {512 + volt / LSB_V:.1f}")
     for index, volt in enumerate(WAKE_INPUTS_V):
         x = reconstruct(results[f"wake{index}"][0], beta) - zero
         print(f"# wake {volt:+.2f} V record {results[f'wake{index}'][0]} code {code(x, gain)}")
     print(f"# estimation records {results['est0'][0]} {results['est1'][0]} gain {gain:.2f} LSB per unit x")
+    for index, volt in enumerate(DC_INPUTS_V):
+        print(f"# model dc {volt:+.2f} V record {model_records[2 + index]} code {model_codes[index]} "
+              f"transistors {codes[index]}")
+    print(f"# model beta {model_beta:.5f} from block runs: "
+          + " ".join(f"{name} {value:.6g}" for name, value in params.items() if isinstance(value, float)))
     print(f"beta = {beta:.5f}")
     print(f"error_lsb = {error:.4f}")
     print(f"fit_error_lsb = {fit_error:.4f}")
     print(f"wake_error_lsb = {max(wake):.4f}")
     print(f"offset_lsb = {zero * gain:.3f}")
     print(f"power_mw = {1e3 * sum(power) / len(power):.5f}")
+    print(f"agreement_lsb = {max(abs(a - b) for a, b in zip(model_codes, codes))}")
+    return 0
+
+
+def range_ends(folder, header, netlist, vddd, vvp):
+    work = []
+    for name, wake, settled, held in RANGE_TRANSIENTS:
+        plan = schedule(wake, settled)
+        labels = [conversion[0] for conversion, _ in plan]
+        work.append((name, os.path.join(folder, name), deck(name, plan, held, vddd, header, netlist, vvp), labels, vddd))
+    results = {}
+    for job in work:
+        results.update(simulate(job))
+    try:
+        beta = estimate_beta(results["est0"][0], results["est1"][0])
+        zero = offset(results["est0"][0], results["est1"][0], beta)
+        xs = [reconstruct(results[f"end{index}"][0], beta) - zero for index in range(len(END_INPUTS_V))]
+        gain, error, fit_error = fit_gain(xs, END_INPUTS_V)
+    except DecodeError as failure:
+        print(f"adc_dc: {failure}", file=sys.stderr)
+        return 1
+    for index, volt in enumerate(END_INPUTS_V):
+        print(f"# end {volt:+.3f} V record {results[f'end{index}'][0]} code {code(xs[index], gain)} "
+              f"ideal {512 + volt / LSB_V:.1f} unrounded {512 + gain * xs[index]:.2f}")
+    print(f"beta = {beta:.5f}")
+    print(f"range_error_lsb = {error:.4f}")
+    print(f"range_fit_error_lsb = {fit_error:.4f}")
     return 0
 
 
