@@ -5,7 +5,7 @@ BENCH ?= adc_dc
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout crossings dc-mismatch idle-drift rst-release benches clean
+.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout crossings dc-mismatch range-ends idle-drift rst-release benches clean
 
 all: sim layout test
 
@@ -66,6 +66,11 @@ crossings: sim
 dc-mismatch: sim layout
 	$(SIGNOFF) sim benches/long/mismatch.toml adc_dc --corner tt --out $(BUILD)/dc_mismatch
 	grep -h '^beta\|^error_lsb\|^fit_error_lsb\|^offset_lsb\|^# estimation' $(BUILD)/dc_mismatch/spec/adc_dc/*/command.log
+
+# Both ends of the full scale at tt and on three mismatch samples
+range-ends: sim layout
+	$(SIGNOFF) sim benches/long/range.toml adc_range --corner tt --out $(BUILD)/range_ends
+	grep -h '^# end\|^beta\|^range_error_lsb' $(BUILD)/range_ends/spec/adc_range/*/command.log
 
 rst-release: sim layout
 	$(SIGNOFF) sim benches/long/rst_release.toml adc_dc --corner ff --out $(BUILD)/rst_release
