@@ -37,8 +37,17 @@ MAX_RESIDUE_V = 0.7       # beyond it a decision chosen ahead has left the redun
 
 # NOISE
 NOISE_NETWORKS = ["t", "h", "p"]
+# The charge that a phase leaves behind is set by the voltage across the capacitor that samples it, which the
+# switch's resistance filters. The output node alone also carries the switches' noise on the output's own few
+# hundred femtofarads far above the loop bandwidth, which no capacitor samples. So the H and P networks are read
+# across Cs and Cf (weighted 4:5) and across Ch, and the reading includes each switch's own kT/C.
+SAMPLED = {
+    "h": "(4 * (v(xarray_h.top_p) - v(xarray_h.bs_p)) + 5 * (v(xarray_h.top_p) - v(xarray_h.bf_p))"
+         " - 4 * (v(xarray_h.top_n) - v(xarray_h.bs_n)) - 5 * (v(xarray_h.top_n) - v(xarray_h.bf_n))) / 9",
+    "p": "(v(xarray_p.ht_p) - v(xp_p)) - (v(xarray_p.ht_n) - v(xn_p))",
+}
 NOISE_BAND = (1e3, 10e9)  # Hz, integration band of the network noise
-NOISE_POINTS = 20         # per decade
+NOISE_POINTS = 10         # per decade; 20 gave the same integrals within 0.1 %
 CMFB_SEARCH_STEPS = 16    # 17 uV on the folding-source gates
 # Drain current noise 4 k T gamma gm of the comparator's input pair. gamma 1 is above the long-channel 2/3 and
 # stands for the short-channel excess at L 0.5 um.
@@ -52,7 +61,7 @@ CMP_READ_NS = 20.0
 CMP_STOP_NS = 20.5
 CMP_LATCH_DROP_V = 0.02   # the latch's n pair conducts once its nodes have fallen this far
 
-ECHO = re.compile(r"^(residue|sample|ota_noise|capacitance|comparator|cmfb_point)\s")
+ECHO = re.compile(r"^(residue|sample|ota_noise|sampled_noise|capacitance|comparator|cmfb_point)\s")
 ERROR = re.compile(r"\berror\b|\bfailed\b|no such vector|not found|timestep too small|singular", re.IGNORECASE)
 
 
@@ -248,14 +257,20 @@ def noise_deck(header, netlist, cmfb_point):
     for name, label, closed in loop.NETWORKS:
         if name in NOISE_NETWORKS:
             lines += loop.network(name, label, closed) + [""]
-    lines += CAP_READOUT
+    lines += ["* NOISELESS READOUT ACROSS THE SAMPLING CAPACITORS"]
+    lines += [f"Bsampled_{name} sampled_{name} 0 v = {expression}" for name, expression in SAMPLED.items()]
+    lines += [""] + CAP_READOUT
     # No KLU here: it breaks .noise.
-    lines += [".control", "set num_threads=1", "", "* NETWORK NOISE AT THE OUTPUT"]
+    lines += [".control", "set num_threads=1", "", "* NETWORK NOISE AT THE OUTPUT AND ACROSS THE SAMPLING CAPACITORS"]
     start, stop = NOISE_BAND
     for name in NOISE_NETWORKS:
         lines += [f"noise v(xp_{name}, xn_{name}) vinjp_{name} dec {NOISE_POINTS} {start:g} {stop:g}",
                   f"let noise_{name} = onoise_total",
                   f'echo "ota_noise {name} $&noise_{name}"']
+    for name in SAMPLED:
+        lines += [f"noise v(sampled_{name}) vinjp_{name} dec {NOISE_POINTS} {start:g} {stop:g}",
+                  f"let sampled_{name} = onoise_total",
+                  f'echo "sampled_noise {name} $&sampled_{name}"']
     lines += ["", "* CAPACITANCES", "ac lin 1 1meg 1meg", "let omega = 2 * pi * 1e6"]
     sources = {"cs": "Vbs", "cf": "Vbf", "ch": "Vhb"}
     for name in CAPACITORS:
@@ -276,6 +291,9 @@ def run_noise(folder, header, netlist):
 def read_noise(text, where):
     noise = dict(zip(NOISE_NETWORKS, expect(echoed(text, "ota_noise", 2, where),
                                             [(name,) for name in NOISE_NETWORKS], "ota_noise", where)))
+    noise.update(zip([f"{name}_sampled" for name in SAMPLED],
+                     expect(echoed(text, "sampled_noise", 2, where), [(name,) for name in SAMPLED],
+                            "sampled_noise", where)))
     caps = dict(zip(CAPACITORS, expect(echoed(text, "capacitance", 2, where),
                                        [(name,) for name in CAPACITORS], "capacitance", where)))
     for name, value in caps.items():
@@ -514,20 +532,32 @@ def fit_switch(inputs, sampled, slopes):
 
 # NOISE TERMS
 def noise_terms(caps, ota, beta, temp_c):
-    """The model's sample_noise_v and step_noise_v, and every term apart (rms volts, where it is referred)."""
+    """The model's sample_noise_v and step_noise_v, and every term apart (rms volts, where it is referred).
+
+    ota holds the output noise of each network and the noise read across Cs and Cf in H (h_sampled) and across
+    Ch in P (p_sampled), which already hold each switch's kT/C. The OTA's share is what is left above it."""
     kt = BOLTZMANN * (temp_c + 273.15)
     sampling = math.sqrt(kt / (caps["cs_p"] + caps["cf_p"]) + kt / (caps["cs_n"] + caps["cf_n"]))
     hold = math.sqrt(kt / caps["ch_p"] + kt / caps["ch_n"])
-    # A step's residue carries the P network's noise and Ch's sampling directly, and the H network's noise and
-    # the resampling on Cs and Cf through the gain beta of the next amplify phase.
-    step = math.sqrt(ota["p"] ** 2 + hold ** 2 + beta ** 2 * (ota["h"] ** 2 + sampling ** 2))
+    for name, floor in (("h_sampled", sampling), ("p_sampled", hold)):
+        if ota[name] < 0.9 * floor:
+            raise BlockError(f"noise across the sampling capacitors of {name[0].upper()} reads {ota[name]:.3g} V, "
+                             f"under its switch's kT/C of {floor:.3g} V")
+    # A step's residue carries Ch's sample of P directly, and the H phase's sample on Cs and Cf through the gain
+    # beta of the next amplify phase.
+    step = math.hypot(ota["p_sampled"], beta * ota["h_sampled"])
     referral = math.sqrt(beta ** 2 - 1)
     terms = {
         "input_ktc": (sampling, "input (sample_noise_v): Cs and Cf sampling the input"),
-        "hold_ktc": (hold, "residue of each P step: Ch sampling the residue at the end of P"),
-        "resample_ktc": (beta * sampling, "residue of each P step: Cs and Cf resampling in H, times beta"),
-        "ota_p": (ota["p"], "residue of each P step: P network output noise, stored on Ch"),
-        "ota_h": (beta * ota["h"], "residue of each P step: H network output noise on Cs and Cf, times beta"),
+        "p_sampled": (ota["p_sampled"], "residue of each P step: read across Ch, its switch's kT/C included"),
+        "hold_ktc": (hold, "of p_sampled: Ch's kT/C"),
+        "ota_p": (math.sqrt(max(ota["p_sampled"] ** 2 - hold ** 2, 0.0)), "of p_sampled: the OTA, above kT/C"),
+        "h_sampled": (beta * ota["h_sampled"], "residue of each P step: read across Cs and Cf in H, times beta"),
+        "resample_ktc": (beta * sampling, "of h_sampled: kT/C of Cs and Cf, times beta"),
+        "ota_h": (beta * math.sqrt(max(ota["h_sampled"] ** 2 - sampling ** 2, 0.0)),
+                  "of h_sampled: the OTA, above kT/C, times beta"),
+        "ota_p_output": (ota["p"], "P network noise at the output node, not sampled as it stands"),
+        "ota_h_output": (ota["h"], "H network noise at the output node, not sampled as it stands"),
         "ota_t": (ota["t"], "T output at the b1 decision only, outside the model (T stores no charge)"),
         "step_total": (step, "residue of each P step (step_noise_v)"),
         "step_input": (step / referral, "input, the P steps summed as 1/(beta^2 - 1)"),

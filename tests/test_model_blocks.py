@@ -153,12 +153,13 @@ def test_residue_out_of_range_fails():
 
 
 def test_noise_and_comparator_lines():
-    text = "\n".join(["ota_noise t 1.2e-4", "ota_noise h 1.1e-4", "ota_noise p 1.4e-4",
+    text = "\n".join(["ota_noise t 1.2e-4", "ota_noise h 1.1e-4", "ota_noise p 1.4e-4", "sampled_noise h 9e-5",
+                      "sampled_noise p 8e-5",
                       "capacitance cs_p 1.18e-12", "capacitance cf_p 1.48e-12", "capacitance ch_p 2.36e-12",
                       "capacitance cs_n 1.18e-12", "capacitance cf_n 1.48e-12", "capacitance ch_n 2.36e-12",
                       "comparator threshold -1.0e-5", "comparator gm_integral 8.1e-14", "comparator window 1.4e-10"])
     noise, caps = blocks.read_noise(text, "noise.log")
-    assert noise == {"t": 1.2e-4, "h": 1.1e-4, "p": 1.4e-4}
+    assert noise == {"t": 1.2e-4, "h": 1.1e-4, "p": 1.4e-4, "h_sampled": 9e-5, "p_sampled": 8e-5}
     assert caps["ch_n"] == 2.36e-12
     assert blocks.read_comparator(text, "comparator.log") == (-1.0e-5, 8.1e-14, 1.4e-10)
     with pytest.raises(blocks.BlockError, match="ota_noise p"):
@@ -223,11 +224,32 @@ def test_switch_on_too_few_levels_fails():
 def test_noise_terms_at_the_plan_budget():
     caps = {"cs_p": 1.18e-12, "cf_p": 1.48e-12, "ch_p": 2.36e-12, "cs_n": 1.18e-12, "cf_n": 1.48e-12,
             "ch_n": 2.36e-12}
-    sample, step, terms = blocks.noise_terms(caps, {"t": 0.0, "h": 0.0, "p": 0.0}, 1.8, 85.0)
+    # Switches alone: the readings across the capacitors are their kT/C, so no OTA share is left.
+    kt = 1.380649e-23 * 358.15
+    alone = {"t": 0.0, "h": 0.0, "p": 0.0, "h_sampled": math.sqrt(2 * kt / 2.66e-12),
+             "p_sampled": math.sqrt(2 * kt / 2.36e-12)}
+    sample, step, terms = blocks.noise_terms(caps, alone, 1.8, 85.0)
     # Input kT/C on 2.66 pF per side at 85 C.
     assert sample == pytest.approx(61e-6, rel=0.02)
+    assert terms["ota_h"][0] == pytest.approx(0.0, abs=1e-7) and terms["ota_p"][0] == pytest.approx(0.0, abs=1e-7)
+    assert step == pytest.approx(math.hypot(terms["hold_ktc"][0], terms["resample_ktc"][0]), rel=1e-3)
     assert terms["step_input"][0] == pytest.approx(step / math.sqrt(1.8 ** 2 - 1))
     assert terms["input_total"][0] == pytest.approx(math.hypot(sample, step / math.sqrt(1.8 ** 2 - 1)))
+
+
+def test_noise_terms_weigh_h_by_beta():
+    caps = {name: value for name, value in zip(blocks.CAPACITORS, [1.18e-12, 1.48e-12, 2.36e-12] * 2)}
+    readings = {"t": 0.0, "h": 0.0, "p": 0.0, "h_sampled": 150e-6, "p_sampled": 90e-6}
+    _, step, terms = blocks.noise_terms(caps, readings, 1.8, 27.0)
+    assert step == pytest.approx(math.hypot(90e-6, 1.8 * 150e-6))
+    _, swapped, _ = blocks.noise_terms(caps, dict(readings, h_sampled=90e-6, p_sampled=150e-6), 1.8, 27.0)
+    assert swapped < step
+
+
+def test_noise_under_the_switch_ktc_fails():
+    caps = {name: value for name, value in zip(blocks.CAPACITORS, [1.18e-12, 1.48e-12, 2.36e-12] * 2)}
+    with pytest.raises(blocks.BlockError, match="under its switch"):
+        blocks.noise_terms(caps, {"t": 0.0, "h": 0.0, "p": 0.0, "h_sampled": 10e-6, "p_sampled": 90e-6}, 1.8, 27.0)
 
 
 def test_comparator_noise_formula():
