@@ -5,7 +5,7 @@ BENCH ?= adc_dc
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout crossings dc-mismatch range-ends idle-drift rst-release benches clean
+.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout crossings dc-mismatch range-ends core-fold model-long idle-drift rst-release benches clean
 
 all: sim layout test
 
@@ -50,8 +50,12 @@ clean:
 	rm -rf $(BUILD)
 
 # PLOTS AND LONG RUNS
-plots:
+# The DC plot reads the last `make signoff`; the model plots read `make model-long`.
+plots: model-long
+	$(PYTHON) -m pip install -q ".[plot]"
+	$(PYTHON) scripts/plot_model.py $(BUILD)/model_long/spec/model_long/tt --out doc/plots
 	$(PYTHON) scripts/plot_dc.py $(BUILD)/signoff/wimbex/spec
+	klayout -zz -r scripts/plot_layout.py
 
 cap-readout:
 	for corner in tt ss ff; do $(SIGNOFF) sim benches/long/long.toml cap_readout --corner $$corner --out build/long_cap_$$corner; done
@@ -71,6 +75,18 @@ dc-mismatch: sim layout
 range-ends: sim layout
 	$(SIGNOFF) sim benches/long/range.toml adc_range --corner tt --out $(BUILD)/range_ends
 	grep -h '^# end\|^beta\|^range_error_lsb' $(BUILD)/range_ends/spec/adc_range/*/command.log
+
+# Folding nodes and output-branch currents through the largest P step, extracted OTA at ss -20 C
+core-fold: layout
+	$(SIGNOFF) extract signoff/mdac_core.toml ota
+	$(PYTHON) scripts/make_fold_deck.py
+	$(SIGNOFF) sim benches/long/fold.toml core_settle --corner ss --at temp=-20 --out $(BUILD)/fold/run
+	grep -h '^fold\|^branch\|^sink\|^low\|^vbpc\|^settle_ns\|^step_v' $(BUILD)/fold/run/spec/core_settle/*/run.log
+
+# The model's INL and DNL from a slow ramp and its SNDR against input level, from block runs at tt
+model-long: sim layout
+	$(SIGNOFF) sim benches/long/model.toml model_long --corner tt --out $(BUILD)/model_long
+	cat $(BUILD)/model_long/spec/model_long/tt/summary.txt
 
 rst-release: sim layout
 	$(SIGNOFF) sim benches/long/rst_release.toml adc_dc --corner ff --out $(BUILD)/rst_release

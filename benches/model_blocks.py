@@ -54,8 +54,8 @@ CMFB_SEARCH_STEPS = 16    # 17 uV on the folding-source gates
 CMP_GAMMA = 1.0
 
 # COMPARATOR
-CMP_SPAN_V = 0.02         # search from -20 to +20 mV
-CMP_SEARCH_STEPS = 11     # 20 uV resolution
+CMP_SPAN_V = 0.25         # search from -250 to +250 mV, past the redundancy window either way
+CMP_SEARCH_STEPS = 15     # 15 uV resolution
 CMP_EDGE_NS = 5.0
 CMP_READ_NS = 20.0
 CMP_STOP_NS = 20.5

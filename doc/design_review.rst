@@ -386,3 +386,175 @@ The change of finding 26 (rst_n raises pre like en) was read against the specifi
      - minor
      - The design note says that pre stays high for at least four periods and falls on the fifth rising edge.
      - sequencer testbench (pre falls on edge 5 after en and after rst_n)
+
+Review of the drawn core
+------------------------
+
+A reviewer who had no part in the design read the landed cells, benches, layout script, sequencer, review table and failure log, and ran no simulation. Its findings were then checked by simulation and against the kit's files, and the repairs were built and run as listed. Runs R20 to R31 are described in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The folding sources carried less than the tail
+     - Tail 45.8 µA, folding sources 37 µA a side. A P step steers the pair fully, so the heavy side's output branch and cascode cut off and its folding node falls toward the tail. With the 0.65 V reference of C2 and the landed OTA, core_settle at ss −20 °C (extracted) took the p-side folding node from 1.517 V to 0.326 V, under the cascode gate at 0.410 V, kept it under 1.2 V for 124 ns of P1 and left that output branch under 0.5 µA for 135 ns (R22, before).
+     - moderate
+     - The sinks carry 35 µA a side, so each folding source carries 1.270 to 1.285 times the tail at tt, ss −20 °C, ss 85 °C and ff (operating point, R22). The folding sources, cascodes and sinks were widened and run at lower current density to keep the gain, and the replica and sink-bias fingers follow them. Same run after the fix: the p-side folding node stays above 1.474 V, the output branches keep at least 7.25 and 25.66 µA, and settling is 245.3 ns. The OTA draws 129.7 µA at tt against 83.4 µA.
+     - make core-fold (R22, R30); core_settling and mdac_settling rows (245.3 and 217.4 ns, 240.7 and 215.1 ns at ss −20 and 85 °C, R22); ota_loop at every corner (lowest 67.5° in tx at ss −20 °C, common mode at least 83.8°, R22); ota_dc 68.2 dB lowest, at ss 85 °C (R22)
+   * - C2
+     - The input range had no room for offset
+     - With the flip-around stage the residue stays bounded only inside ±R/(β − 1) shifted by c/(β − 1), and R/(β − 1) was the 0.6 V reference difference. Three offset_mc samples gave an upper bound of +0.6013 to +0.6107 V, so an input-referred offset above a few millivolts saturates the last codes at one end.
+     - moderate
+     - The reference difference is 0.65 V (vrefp 1.225 V, vrefn 0.575 V, window ±72 mV) in every bench, with the codes still scaled to the 1.2 V full scale by the gain fit. The reference switches were read at the new levels: 271 Ω at vrefn and 842 Ω at vrefp at ss −20 °C, against 2 kΩ (R20).
+     - make range-ends: −0.6, −0.3, +0.3 and +0.6 V at tt and on the three fixed-seed mismatch samples (R28)
+   * - C3
+     - Only the p side's sensitive nets run among the switch-control runners
+     - The extracted array couples each p-side net more strongly to the 28 control nets than its n-side twin (table below, R21), which moves the offset with vddd.
+     - minor
+     - No change in this build, since the array was not redrawn. The runner banks are to be mirrored or interleaved when the array is next drawn.
+     - the coupling table below, from ``signoff extract signoff/mdac_core.toml mdac_array`` (R21)
+   * - C4
+     - One offset sample moved 12 mV without signoff's ngspice start-up file
+     - The difference was recorded without a cause.
+     - none
+     - The kit's own start-up file sets the same ngbehavior=hsa, so a run without it does not use the kit's model. The failure note says so.
+     - none
+
+Capacitance between each net of the extracted array and the 28 switch-control nets, from Magic's extraction (R21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - p side
+     - n side
+     - Difference
+   * - top plates of Cs and Cf (top)
+     - 1.10 fF
+     - 0.98 fF
+     - +0.11 fF
+   * - top plate of Ch (ht)
+     - 1.37 fF
+     - 0.98 fF
+     - +0.38 fF
+   * - summing node (sum)
+     - 2.00 fF
+     - 1.48 fF
+     - +0.52 fF
+   * - OTA output (out)
+     - 2.43 fF
+     - 2.00 fF
+     - +0.44 fF
+   * - bottom plate of Cs (bs)
+     - 2.80 fF
+     - 2.44 fF
+     - +0.36 fF
+   * - bottom plate of Cf (bf)
+     - 1.62 fF
+     - 1.47 fF
+     - +0.15 fF
+
+Review of the raised reference and folding current
+--------------------------------------------------
+
+The plan with the 0.65 V reference difference, the folding sources above the tail and the model's parameter plan was read against the specification by a reviewer given only those, by hand analysis and short scripts of the residue equation, with no simulation. It found no serious fault. Its scripts gave one root of e(β) in (1.5, 2.0) for β from 1.70 to 1.90 with offsets at ±0.99 of the window and the output clipped at ±0.70 V, and it put the largest P step (0.578 V) at about 190 ns of settling with no branch cut off. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 39
+     - Lowering the tail instead of raising the sinks fails settling
+     - With the sinks at 14 µA the ratio forces the tail to 20 µA or less, and settling of the largest step takes about 362 ns.
+     - moderate
+     - Not taken: the tail and the input pair are unchanged and the sinks carry 35 µA.
+     - core_settling and mdac_settling rows (R22)
+   * - 40
+     - Higher currents at the old sizes cost headroom and gain
+     - At the old widths the folding source and cascode need 0.49 V at ss 1.7 V where 0.46 V is left, and the output resistance drops about 5 dB of gain.
+     - moderate
+     - The devices were widened and run at gm/ID 13 (folding sources), 16.5 (PMOS cascodes), 17.5 (NMOS cascodes) and 16 (sinks). Scaling the currents at the old densities first gave 66.45 dB at tt (doc/failures.md).
+     - ota_dc: 70.2 dB at tt, 68.8 and 68.2 dB at ss −20 and 85 °C, 69.6 dB at ff over ±0.35 V per side (R22)
+   * - 41
+     - The offset stays in the codes unless the host removes it
+     - With a gain fit through zero an OTA offset of 2.2 mV moves every DC code by about 6.5 LSB.
+     - none (as built)
+     - Already in the decoder: the offset, the mean of the two estimation conversions at the estimated β, is subtracted before the gain fit.
+     - tests of the decoder; dc_linearity row
+   * - 42
+     - One constant c cannot model the first amplify phase
+     - P1 starts from the sampled charge, not from an H phase, so its constant differs from the later steps' and the model's offset would be off by about 1 LSB for 1.5 mV of OTA offset.
+     - moderate
+     - The residue map is fitted on P2 and later steps only, and the sampling error e_sw is taken from the P1 residues back through that map, so P1's own constant sits in e_sw. The first decision is taken on the sampled value.
+     - model_agreement row (adc_dc); tests of the block fits
+   * - 43
+     - The first decision has its own threshold
+     - The threshold of b1 carries less of the OTA offset than the later decisions, so with a later threshold near the window's edge the first may fall outside it.
+     - minor
+     - No change. Under the offset row's 40 mV the first threshold stays inside the ±72 mV window, and the estimation runs exercise both forced values.
+     - offset_3sigma row; estimation runs of adc_dc
+   * - 44
+     - The swing budget still read ±0.3 V per side
+     - With a 3σ offset the residue reaches about 0.68 V differential, 0.56 to 1.24 V per side at ss 1.7 V.
+     - minor
+     - The OTA's gain is held over ±0.35 V per side at every corner, which covers it.
+     - ota_dc (R22)
+   * - 45
+     - The power basis was not updated
+     - The OTA grows from 90 to about 126 µA.
+     - minor
+     - The design note gives the new OTA current. The macro's power at tt is measured by adc_dc.
+     - power row (R27, R31)
+
+Found while building the model
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 46
+     - A residue remembers the decision before it
+     - Fitting β, R, c and the cubic terms to the residues of the core transient left about 2 mV rms and pulled β to 1.737 to 1.761 at the three corners. The residue after P_k moves by about 3 mV with the sign of s_(k−1): the H output differs from what Ch sampled by −1.3 to +3.2 mV, a charge error as Cs's bottom plate leaves the reference at the start of H, not slow settling.
+     - moderate
+     - The model carries memory_v s_(k−1) in every P after an H, fitted with the rest (2.8 to 3.3 mV), which leaves about 0.2 mV rms.
+     - model_agreement row (adc_dc); tests of the block fits
+   * - 47
+     - The cubic terms of the residue map were not determined
+     - On eight conversions (16 map points) the fit returned δ3 = 0.025 V⁻² and a settling term of 0.047 V⁻², which made a third harmonic 68 dB below the signal in the model. Sixteen conversions at tt gave −0.004 ± 0.006 and −0.012 ± 0.009 V⁻², and a linear map with memory fitted as well (0.19 against 0.17 mV rms). The transistors' DC errors (0.08 LSB unrounded, R19) agree with a linear map.
+     - moderate
+     - The map is fitted on sixteen conversions, and a curvature or settling term is kept only if it stands three standard errors from zero, least significant dropped first. The bounds of the dropped terms are printed with the parameters.
+     - model_sndr (R24); tests of the block fits
+   * - 48
+     - The noise read at the output node counted the switches twice
+     - At ff the H network's output noise was 181 µV to 10 GHz and 133 µV to 100 MHz. Above the loop bandwidth what is left is the switches' noise on the output's own capacitance, which no sampling capacitor holds, while the kT/C of the same switches was added again. The model then read 279 µV input-referred and 58.14 dB (R23).
+     - moderate
+     - The noise deck reads the H network across Cs and Cf and the P network across Ch, which gives what each phase leaves on its capacitor, switch kT/C included. 219.7 µV input-referred and 59.28 dB at ff (R25).
+     - model_sndr at every corner (R25, R31)
+   * - 49
+     - The plan's noise budget did not hold the OTA's noise
+     - The budget of 100 µV rms input-referred at 85 °C took 80 µV for the per-step kT/C and OTA noise together. The block runs give 210 µV from the steps at ff, of which the OTA is most (R25).
+     - moderate
+     - The noise factor and the output load were tried as levers (R26): sinks at gm/ID 8 and a 1.57 pF floor gave 214 µV at ff but cost 20 dB of gain at ss 85 °C and took settling to 307.6 ns, so they were not taken. The SNDR row is met with the noise as it stands, and the stretch row stays unmet.
+     - model_sndr and model_sndr_hot (R31)
+
+Plan findings 3 and 7 are answered by the model's figures. For finding 3, T opens no switch on the summing node, so only the input kT/C (55.9 µV at tt, 65.2 µV at ff) is sampled before P1, and the T network's own noise (174 µV at ff) reaches only the first decision, which the redundancy absorbs. For finding 7, the residue map's curvature and settling terms are below their three-standard-error bounds at every corner, and the model's largest spur at −1 dBFS is 81 dB below the signal at ff (R25), about 30 µV rms against the 60 µV distortion budget.

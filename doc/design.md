@@ -14,9 +14,11 @@ Each side holds three capacitors built from one 12 µm × 12 µm cap_mim_m3_1 un
 
 Cs and Cf share one top-plate node on each side, which is switched either to vcm or to the OTA summing node. Ch's bottom plate is wired to the OTA output, and its top plate goes to vcm or to the summing node. The OTA output convention is outp − outn = A (inp − inn), so the p-side capacitors sit on the OTA's inverting input.
 
-In the amplify phase (P) the residue becomes r = β v − s (β − 1)(vrefp − vrefn) with β = 1 + Cs/Cf ≈ 1.8 and s = ±1 from the last decision. The redundancy window is ±67 mV around the zero threshold.
+In the amplify phase (P) the residue becomes r = β v − s (β − 1)(vrefp − vrefn) with β = 1 + Cs/Cf ≈ 1.8 and s = ±1 from the last decision. The reference difference is 0.65 V (vrefp 1.225 V, vrefn 0.575 V), above the 1.2 V peak-to-peak full scale, because the stage stays bounded only while the residue stays inside ±(vrefp − vrefn) shifted by c/(β − 1), and the input-referred offset needs room inside that bound. The redundancy window is (2 − β)(vrefp − vrefn)/β, ±72 mV around the zero threshold. The codes are still scaled to the 1.2 V full scale by the gain fit.
 
 ## Partition of the core
+
+The OTA is a folded cascode with an lvt NMOS input pair on a 44.5 µA tail. The sinks carry 35 µA a side, so each folding source carries about 1.28 times the tail and a fully steered pair leaves both output branches conducting through the largest amplify step. The OTA draws 129.7 µA at tt.
 
 The MDAC core is drawn as two leaf cells that its top level abuts: the OTA with its bias mirrors, output load floor and CMFB amplifier (ota), and the capacitor and switch array with the CMFB switched capacitors and their precharge switches (mdac_array). The differential and the common-mode loops both close through pins that the top level joins, so the loop-gain bench breaks them there on the extracted netlist. The OTA outputs carry a 0.39 pF MIM floor each, which keeps the differential phase margin in the networks where only Cs and Cf load the output.
 
@@ -56,3 +58,21 @@ rst_n low with en high opens every signal switch in the same way, holds the sequ
 ## Estimation and decoding
 
 Two conversions of a shorted input, with b1 forced to 0 and to 1, give s0 and s1. β is the root of e(β) = Σ (s0_i − s1_i) β^−i in (1.5, 2.0), found by bisection. A bracket with no sign change is an error. Each conversion decodes to x = Σ s_i β^−i, and the 10-bit code is 512 + g x rounded and clipped, with g fitted by least squares through zero on the eight DC points of the corner.
+
+## Real-number model
+
+rtl/wimbex_model.sv models the stage and the comparator in real numbers, and the sequencer drives it as it drives the transistors, so the phase order, the forced first decision and the record are the same. It samples v_s = v_in + e_sw(v_in) + n_S at the end of S, takes r = v_s in T, and in each P applies
+
+r_k = β r_(k−1) − s_k R + c + δ(r_(k−1)) + ε_k + m s_(k−1) + n_k,
+
+with δ(r) = d2 r² + d3 r³, ε_k = e3 D³ for the step D = (β − 1) r_(k−1) − s_k R, and the memory term m s_(k−1) in every P after an H. The comparator decides r + n_c against its threshold at each rising edge. Its noise comes from a seeded generator, so a run repeats exactly.
+
+The parameters come from block runs at the corner of the bench that uses them (benches/model_blocks.py):
+
+| Run | Parameters |
+|---|---|
+| Core transient: a sine through 1 kΩ, sixteen conversions of S, T and P1 to P3 at the phase generator's edge times, decisions chosen ahead | β, R, c, d2, d3, e3 and m from the residues of P2 and P3; e_sw from the P1 residues taken back through that map |
+| .noise of the H and P networks, read across Cs and Cf and across Ch, and a readout of the capacitors | n_k per step, n_S from kT/C of Cs and Cf (estimates, since ngspice has no periodic noise analysis) |
+| Comparator loaded as in the macro, clocked by a kit driver | threshold by bisection, noise from its input pair's gm integrated over the decision (an estimate) |
+
+A curvature or settling term is kept only if it stands three standard errors from zero. model_sndr converts a coherent sine at −1 dBFS (4096 conversions, bin 409) after 16 averaged estimation pairs and the eight DC inputs, and adc_dc runs the model with its noise off on its own estimation pair and DC inputs to compare codes with the transistors.

@@ -161,3 +161,43 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 - Failure: Yosys's slang front end refused the sequencer ("condition cannot be matched to any signal from the event list") at the flops reset by `negedge en or negedge rst_n` with `if (!en || !rst_n)`. Icarus simulated the form, so only synthesis showed it (review finding 36).
 - Cause: synthesis maps a flop's asynchronous reset from a single signal in the sensitivity list, and the run flops had two since they were written.
 - Fix: wake, pre and run are reset from one net, awake_n = en & rst_n. The sequencer now elaborates and synthesises (`yosys -p "read_slang rtl/wimbex_seq.sv --top wimbex_seq; synth"`, run by hand), and the sequencer testbenches pass.
+
+## OTA gain lost when the output branches took more current
+- Failure: with the sinks raised to 35 µA and the folding sources to 57 µA at the old current densities, the OTA's gain over ±0.35 V per side fell to 66.45 dB at tt and about 64 dB at ss −20 °C (R22). Longer folding sources alone (L 3) gained only 0.7 dB.
+- Cause: at ss −20 °C the folding sources have only 0.16 V of vds at the top of the swing and sat near triode, and the higher current lowered every output resistance.
+- Fix: the folding sources, cascodes and sinks were widened to gm/ID 13, 16.5, 17.5 and 16, and the PMOS cascode moved to L 0.7. The gain is 68.2 dB at ss 85 °C, the lowest corner (R22).
+
+## Sink-bias source mirrored low when widened
+- Failure: the source that sets vbn, widened from 2.5 to 6 µm for the new sink current, gave 3.40 µA where 4.58 µA was meant (R22).
+- Cause: the kit's pfet carries less current per micron as it widens, so a wide device does not mirror a narrow diode by the width ratio.
+- Fix: three fingers of the vbp diode's own size.
+
+## Latch-up rule on the tall PMOS rows
+- Failure: Magic's full rules gave 78 LU.3 errors on the OTA's two PMOS rows once their devices grew to 20 and 25 µm (R22).
+- Cause: the 1 µm well taps at the row ends left the middle of each tall device too far from a tap.
+- Fix: the drawing script draws full-height well taps on those rows.
+
+## Residue map with an unmodelled memory
+- Failure: the first fit of β, R, c and the cubic terms to the residues of the core transient left 2 mV rms and gave β 1.737 to 1.761, where the transistor estimation gives about 1.79 (R23).
+- Cause: each residue after an H phase moves by about 3 mV with the decision of the P before it. The H output differs from what Ch sampled by −1.3 to +3.2 mV, a charge error as Cs's bottom plate comes off the reference at the start of H.
+- Fix: the model carries memory_v s_(k−1), fitted with the map (review finding 46).
+
+## Cubic terms fitted to scatter
+- Failure: on eight conversions the map's curvature and settling terms came out at 0.025 and 0.047 V⁻² and made a third harmonic 68 dB below the signal in the model, while the transistors' DC errors showed no such bend (R23).
+- Cause: 16 points for seven terms, and a curvature term that trades against the settling term and against β. Sixteen conversions gave terms of the other sign, each within two standard errors of zero.
+- Fix: sixteen conversions, and a curvature or settling term is kept only if it stands three standard errors from zero (review finding 47).
+
+## Switch noise counted twice in the model
+- Failure: the model's SNDR was 58.14 dB at ff, under the specification's 58.5 dB, with 279 µV input-referred (R23).
+- Cause: the OTA noise was read at the output node up to 10 GHz. Half of the H network's noise there lies above 100 MHz, where the switches' own noise on the output's few hundred femtofarads is all that is left, and no sampling capacitor holds it. The same switches' kT/C was added again.
+- Fix: the noise deck reads the H and P networks across the capacitors that sample them, which includes each switch's kT/C once. 219.7 µV and 59.28 dB at ff (R25, review finding 48).
+
+## OTA noise factor and load tried for the model's noise
+- Failure: sinks at gm/ID 8 with the NMOS cascode bias at L 7.6, folding sources at gm/ID 10 with the PMOS cascode bias at L 2.8, and a 1.57 pF output floor lowered the model's noise at ff from 279 to 214 µV (read at the output node, as then) but left the OTA's gain at 47.3 dB at ss 85 °C and settling at 307.6 ns at ss −20 °C (R26).
+- Cause: both new bias diodes drift with temperature, so at ss 85 °C the folding node falls to 1.29 V and the PMOS cascode keeps about 0.04 V at the top of the swing. The floor capacitor slows settling in proportion.
+- Fix: not taken. The OTA of R22 stays, and the noise is met once it is read across the sampling capacitors (previous entry).
+
+## Model testbench held in x
+- Failure: the sequencer's outputs stayed at x in the first model runs.
+- Cause: rst_n set to 0 in its declaration makes no edge, so the asynchronous resets never fired.
+- Fix: en and rst_n start at x and are driven to 0 at 10 ns.
