@@ -1,6 +1,6 @@
 # WIMBEX datasheet
 
-WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts ±0.6 V around 0.9 V at 100 kS/s from a 1.6 MHz clock. The MDAC core (the OTA and the capacitor and switch array), the comparator and the bias generator are drawn, and every bench that holds one of them simulates its capacitance extraction. The phase generator and the switch drivers are simulated from their schematics with estimated wire loads. Each figure names the bench and the run that made it.
+WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts ±0.6 V around 0.9 V at 100 kS/s from a 1.6 MHz clock, against a 0.65 V reference difference. The MDAC core (the OTA and the capacitor and switch array), the comparator and the bias generator are drawn, and every bench that holds one of them simulates its capacitance extraction. The phase generator and the switch drivers are simulated from their schematics with estimated wire loads. Each figure names the bench and the run that made it.
 
 ## Pins
 
@@ -8,7 +8,7 @@ WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts �
 |---|---|---|---|
 | vdda, vddd, vss | supply | 1.7 to 1.9 V each, independently | analog supply, digital supply, ground |
 | inp, inn | input | 0.9 V ± 0.3 V | differential input, driven through 1 kΩ per side |
-| vrefp, vrefn, vcm | input | 1.2, 0.6, 0.9 V | references, each with 100 nF at the pin |
+| vrefp, vrefn, vcm | input | 1.225, 0.575, 0.9 V | references, each with 100 nF at the pin; the 0.65 V difference leaves room for the offset inside the stage's bound |
 | clk | input | vddd | 1.6 MHz conversion clock; each half period at least 311.5 ns, so the amplify phase keeps its window |
 | en | input | vddd | low is power-down; a low pulse must be at least 2 ns wide |
 | rst_n | input | vddd | asynchronous reset of the sequencer to idle, with every signal switch open and the precharge on; start is ignored until pre falls on the fifth rising edge after the release, and a conversion should start at least ten periods after it; a low pulse must be at least 2 ns wide |
@@ -68,13 +68,15 @@ Power-down draws 0.20 µA from vdda at ff with the clock running, stopped high a
 
 | Block | Figure | Value | Bench and run |
 |---|---|---|---|
-| OTA | lowest open-loop gain over ±0.35 V per side | 70.7 dB (tt), 68.7 dB (ss), 67.2 dB (ss 85 °C), 70.3 dB (ff) | ota_dc, signoff sim on a development configuration |
-| OTA | supply current | 83.4 µA (tt), 61.8 µA (ss), 114 µA (ff) | ota_dc, same run |
-| OTA | input offset σ, 30 samples | 1.54 mV (tt), 1.59 mV (ss) | ota_offset, signoff sim --samples 30 |
+| OTA | lowest open-loop gain over ±0.35 V per side, extracted | 70.2 dB (tt), 68.8 dB (ss), 68.2 dB (ss 85 °C), 69.6 dB (ff) | ota_dc, R22 |
+| OTA | supply current | 129.7 µA (tt), 96.1 µA (ss), 128.9 µA (ss 85 °C), 176.9 µA (ff) | operating point, R22 |
+| OTA | folding source over tail current | 1.280 (tt), 1.270 (ss), 1.275 (ss 85 °C), 1.285 (ff) | operating point, R22 |
+| OTA | input offset σ, 30 samples at tt | 1.73 mV (schematic), 1.59 mV (extracted) | ota_offset, R22 |
 | Comparator | decision at 1 mV | 0.46 ns (tt), 0.65 ns (ss), 0.37 ns (ff) | comparator, signoff sim on a development configuration |
 | Comparator | differential kickback at the OTA output | 0.58 mV (tt), 0.40 mV (ss), 0.83 mV (ff) | comparator, same run |
 | Comparator | input offset σ, 30 samples | 3.18 mV (tt), 3.16 mV (ss), 3.24 mV (ff) | comparator_offset, signoff sim --samples 30 |
 | Switch | on-resistance at 0.9 V | 444 Ω (tt), 923 Ω (ss), 342 Ω (ff) | tgate_ron, signoff sim on a development configuration |
+| Switch | on-resistance at vrefn and vrefp | 271 and 842 Ω (ss 1.7 V −20 °C), 309 and 727 Ω (ff 1.7 V 85 °C) | tgate_ron, R20 |
 | Bias | output current | 10.2 µA (tt), 7.75 µA (ss), 13.7 µA (ff) | bias_start, same configuration |
 | Bias | block current | 15.7 µA (tt), 12.0 µA (ss), 21.2 µA (ff) | bias_start, same run |
 | Capacitor array | Cs, Cf and Ch per side | 1.181, 1.476 and 2.362 pF (tt), 1.338, 1.672 and 2.675 pF (ss), 1.035, 1.293 and 2.069 pF (ff), Cs/Cf 0.800 at each corner | cap_readout, R9 |
