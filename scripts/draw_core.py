@@ -166,8 +166,8 @@ class Layout:
         self.tracks = []  # (net, y, x list)
         self.lines = []  # (net, y, x list) met3 lines of capacitor rows
 
-    def mos_row(self, elements, taps=True):
-        elements = self._with_taps(elements, taps)
+    def mos_row(self, elements, taps=True, tap=None):
+        elements = self._with_taps(elements, taps, tap)
         width = sum(e.width for e in elements) + GAP * (len(elements) - 1)
         self.rows.append(("mos", elements, -width / 2))
 
@@ -182,11 +182,11 @@ class Layout:
     def down(self, x, y, net):
         self.pending_down.append((x, y, net))
 
-    def _with_taps(self, elements, taps):
+    def _with_taps(self, elements, taps, tap=None):
         if not taps:
             return elements
         kind = "p" if elements[0].kind.startswith("p") else "n"
-        tap = lambda: Tap("ntap" if kind == "p" else "ptap", "vdda" if kind == "p" else "vss")
+        tap = tap or (lambda: Tap("ntap" if kind == "p" else "ptap", "vdda" if kind == "p" else "vss"))
         out, run = [tap()], 0.0
         for element in elements:
             if run + element.width > TAP_EVERY:
@@ -484,16 +484,7 @@ def tall_row(layout, elements):
     """A PMOS row whose taps span its height: above a short tap, diffusion in a row this tall lies
     farther than the latch-up rule's 15 um from it."""
     height = max(e.height for e in elements)
-    tap = lambda: TallTap("ntap", "vdda", height)
-    out, run = [tap()], 0.0
-    for element in elements:
-        if run + element.width > TAP_EVERY:
-            out.append(tap())
-            run = 0.0
-        out.append(element)
-        run += element.width + GAP
-    out.append(tap())
-    layout.mos_row(out, taps=False)
+    layout.mos_row(elements, tap=lambda: TallTap("ntap", "vdda", height))
 
 
 def draw_ota(frame=None):
