@@ -1,6 +1,6 @@
 # WIMBEX
 
-WIMBEX is a fully differential 10-bit, 100 kS/s cyclic ADC hard macro in SKY130 for the column readout of low-power image and sensor chips. One flip-around multiply-by-β stage (Cs:Cf = 4:5 in cap_mim_m3_1 units, β ≈ 1.8) is used fourteen times a conversion. The radix is not trimmed: the macro converts a shorted input twice with the first decision forced to 0 and to 1, and the host solves e(β) = 0 and decodes the fifteen raw decisions. Capacitor mismatch, finite OTA gain and comparator offset therefore cost no linearity as long as they stay inside the ±67 mV redundancy window.
+WIMBEX is a fully differential 10-bit, 100 kS/s cyclic ADC hard macro in SKY130 for the column readout of low-power image and sensor chips. One flip-around multiply-by-β stage (Cs:Cf = 4:5 in cap_mim_m3_1 units, β ≈ 1.8) is used fourteen times a conversion. The radix is not trimmed: the macro converts a shorted input twice with the first decision forced to 0 and to 1, and the host solves e(β) = 0 and decodes the fifteen raw decisions. Capacitor mismatch, finite OTA gain and comparator offset therefore cost no linearity as long as they stay inside the ±72 mV redundancy window. The reference difference is 0.65 V (vrefp 1.225 V, vrefn 0.575 V), above the 1.2 V peak-to-peak full scale, so an offset part still converts the whole range. A real-number SystemVerilog model of the stage, driven by the same sequencer and fed from block simulations at each corner, carries the long records (SNDR, INL and DNL).
 
 ```
             vrefp vrefn vcm                      en
@@ -79,9 +79,11 @@ The runs:
 On a fresh machine of the project's kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under $PDK_ROOT and the signoff command on the PATH):
 
 ```
-make convert          # converts the eight DC inputs at typical and prints the codes and beta
-make test            # decoder, offset-fit and sequencer tests
+make convert         # the whole macro at typical: estimation pair, eight DC inputs and the model's agreement
+make test            # decoder, spectrum, block-fit, model and sequencer tests
 ```
+
+`make convert` runs adc_dc at tt: three whole-macro transients and the model's block runs at once, about 50 minutes on an idle machine, and prints the records, codes and β. `make test` takes under 10 s.
 
 `make signoff` runs the whole sign-off, `make bench BENCH=NAME CORNER=ss` one bench at one corner, `make layout` draws the MDAC core's leaves into build/gds, and `make tables` rewrites the gm/ID and delay tables in doc/tables from the kit. These run outside sign-off, each with its own configuration under benches/long:
 
@@ -92,8 +94,11 @@ make test            # decoder, offset-fit and sequencer tests
 | `make idle-drift` | the conversion after a 100 ms stopped-clock idle at ff |
 | `make rst-release` | adc_dc at ff with rst_n held low through the idle of the third train, whose first conversion starts ten and a half periods after the release |
 | `make phase-order`, `make cap-readout` | the phase-generator ordering at five corners and the capacitance readout of the array |
+| `make range-ends` | the estimation pair and −0.6, −0.3, +0.3 and +0.6 V at tt and on three fixed-seed mismatch samples |
+| `make core-fold` | core_settle at ss −20 °C with the OTA's folding nodes and output-branch currents read through the largest P step |
+| `make model-long` | the model's INL and DNL from a 24,576-conversion ramp and its SNDR from −40 to 0 dBFS, from block runs at tt |
 
-`make plots` redraws doc/plots/dc_error.png from the last sign-off run.
+`make plots` installs matplotlib (the plot extra of pyproject.toml), runs `make model-long` and draws the model's spectrum and linearity, the DC error plot from the last `make signoff` (which it needs) and the layout of the core.
 
 ## Sign-off
 
@@ -106,9 +111,9 @@ The corners are tt (1.8 V, 27 °C), ss (1.7 V, −20 °C, high resistance and ca
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota, cmfb, mdac_array, mdac_caps, tgate, comparator, bias, phasegen, and the wiring levels mdac_core and wimbex |
-| rtl/ | the sequencer and its d_cosim wrapper |
-| host/wimbex_host/ | the host decoder: β estimation, reconstruction, offset, gain fit |
-| benches/ | ngspice decks and the whole-macro command bench adc_dc.py |
+| rtl/ | the sequencer and its d_cosim wrapper, and the real-number model of the stage and comparator |
+| host/wimbex_host/ | the host decoder (β estimation, reconstruction, offset, gain fit) and the SNDR measurement |
+| benches/ | ngspice decks, the whole-macro command bench adc_dc.py, the model's block runs (model_blocks.py), its testbench and runner, and the command benches model_sndr.py and model_long.py |
 | scripts/ | gm/ID and delay tables from the kit, the generators of the core, loop and phase benches, the layout of the MDAC core's leaves (draw_core.py) and its plot, and the crossings runner |
 | tests/ | pytest tests, the Icarus sequencer benches (tests/logic) and the planted faults (tests/faults) |
 | doc/ | design note, review table, failures, tables |
