@@ -390,7 +390,7 @@ The change of finding 26 (rst_n raises pre like en) was read against the specifi
 Review of the drawn core
 ------------------------
 
-A reviewer who had no part in the design read the landed cells, benches, layout script, sequencer, review table and failure log, and ran no simulation. Its findings were then checked by simulation and against the kit's files, and the repairs were built and run as listed. Runs R20 to R31 are described in the README.
+A reviewer who had no part in the design read the landed cells, benches, layout script, sequencer, review table and failure log, and ran no simulation. Its findings were then checked by simulation and against the kit's files, and the repairs were built and run as listed. Runs R20 to R32 are described in the README.
 
 .. list-table::
    :header-rows: 1
@@ -517,10 +517,12 @@ The plan with the 0.65 V reference difference, the folding sources above the tai
      - The OTA grows from 90 to about 126 µA.
      - minor
      - The design note gives the new OTA current. The macro's power at tt is measured by adc_dc.
-     - power row (R27, R31)
+     - power row (R27, R32)
 
 Found while building the model
 ------------------------------
+
+These came up in the model's block runs and were each checked by the run named.
 
 .. list-table::
    :header-rows: 1
@@ -549,12 +551,12 @@ Found while building the model
      - At ff the H network's output noise was 181 µV to 10 GHz and 133 µV to 100 MHz. Above the loop bandwidth what is left is the switches' noise on the output's own capacitance, which no sampling capacitor holds, while the kT/C of the same switches was added again. The model then read 279 µV input-referred and 58.14 dB (R23).
      - moderate
      - The noise deck reads the H network across Cs and Cf and the P network across Ch, which gives what each phase leaves on its capacitor, switch kT/C included. 219.7 µV input-referred and 59.28 dB at ff (R25).
-     - model_sndr at every corner (R25, R31)
+     - model_sndr at every corner (R25, R32)
    * - 49
      - The plan's noise budget did not hold the OTA's noise
      - The budget of 100 µV rms input-referred at 85 °C took 80 µV for the per-step kT/C and OTA noise together. The block runs give 210 µV from the steps at ff, of which the OTA is most (R25).
      - moderate
-     - The noise factor and the output load were tried as levers (R26): sinks at gm/ID 8 and a 1.57 pF floor gave 214 µV at ff but cost 20 dB of gain at ss 85 °C and took settling to 307.6 ns, so they were not taken. The SNDR row is met with the noise as it stands, and the stretch row stays unmet.
-     - model_sndr and model_sndr_hot (R31)
+     - The noise factor and the output load were tried as levers (R26): sinks at gm/ID 8 and a 1.57 pF floor gave 214 µV at ff, read at the output node as then, but left 47.3 dB of gain at ss 85 °C and took settling to 307.6 ns, so they were not taken. The SNDR row is met with the noise as it stands, and the stretch row stays unmet.
+     - model_sndr and model_sndr_hot (R32)
 
 Plan findings 3 and 7 are answered by the model's figures. For finding 3, T opens no switch on the summing node, so only the input kT/C (55.9 µV at tt, 65.2 µV at ff) is sampled before P1, and the T network's own noise (174 µV at ff) reaches only the first decision, which the redundancy absorbs. For finding 7, the residue map's curvature and settling terms are below their three-standard-error bounds at every corner, and the model's largest spur at −1 dBFS is 81 dB below the signal at ff (R25), about 30 µV rms against the 60 µV distortion budget.

@@ -73,6 +73,18 @@ The runs:
 - R17: `make dc-mismatch` on the decks of commit 7197017 (trtol=1, no reset hold): 0.40, 0.40 and 0.60 LSB (doc/datasheet.md).
 - R18: the third train of `make rst-release` at ff with the sequencer of commit 5b83172, run alone from adc_dc's deck generator on the cells of R15 and decoded with R15's β: the records of the train without the reset.
 - R19: `.ci/run` in a clean clone of commit 11f7c07 on 2026-12-24 with an empty HOME, in a folder beside the shared lock, in 74 minutes (4,456 s), exit 0. make test passed. signoff/mdac_core.toml ended SIGNOFF PASS. signoff/wimbex.toml ended SIGNOFF OPEN: every row that has a bench was met and the planted fault bias_startup_gate was caught, and the model, logic and flow rows stand in signoff/pending. The later commits change the sequencer's reset from two pins to one net of both (the same logic in Icarus), add a sequencer test case and change documents.
+- R20: `signoff sim benches/long/crossings.toml tgate_ron --corner x_ss_cold` and `--corner x_ff_hot_low`, with the deck at the new reference levels: 271, 923 and 842 Ω at 0.575, 0.9 and 1.225 V (ss, 1.7 V, −20 °C), 309, 535 and 727 Ω (ff, 1.7 V, 85 °C).
+- R21: `signoff extract signoff/mdac_core.toml mdac_array` on commit 82982a1, read for the coupling table of review finding C3.
+- R22: the OTA resize of review finding C1, in a private copy of the repository with the 0.65 V reference: core_settle at ss −20 °C with the folding nodes and output-branch currents read (the deck of `make core-fold`) before and after the change, ota_loop at tt, ss and ff, core_settle and mdac_settle at ss −20 and 85 °C, an operating point of the OTA on the bias cell at tt, ss −20 °C, ss 85 °C and ff, ota_dc at the same corners, ota_offset with 30 samples at tt, adc_pd at ff and `signoff run signoff/mdac_core.toml` (SIGNOFF PASS).
+- R23: `signoff sim signoff/wimbex.toml model_sndr --corner tt` and `--corner ff` on the OTA of R22, with the first block fit (eight conversions, every map term kept) and the noise read at the output node: 58.56 dB (tt), 58.30 dB (tt at 85 °C), 58.14 dB (ff).
+- R24: the same at ff with sixteen conversions and the three-standard-error rule for the curvature terms: 58.53 dB.
+- R25: the same at ff with the noise read across the sampling capacitors (commit 8f03d78): 59.28 dB, 219.7 µV input-referred.
+- R26: sinks at gm/ID 8, folding sources at gm/ID 10 and a 1.57 pF output floor, in a private copy: model_sndr 58.84 dB at ff with the noise read at the output node, ota_dc 47.3 dB at ss 85 °C, core_settle 307.6 ns at ss −20 °C. Not taken (doc/failures.md).
+- R27: `signoff sim signoff/wimbex.toml adc_dc --corner tt` on commit 49aa3ab (the OTA of R22 and the 0.65 V reference), about an hour beside R28 and the model runs: β 1.78831, the eight codes 26 to 981 (0.40 LSB, 0.06 LSB unrounded), wake-up 0.40 LSB, 0.2766 mW, and the model's eight codes equal to the transistors' (agreement 0 LSB). The model's codes were computed again from that run's records with the block fit of commit 8f03d78 and were the same.
+- R28: `make range-ends`'s configuration, `signoff sim benches/long/range.toml adc_range --corner tt`, on commit 49aa3ab: the four conversions at tt and on three mismatch samples, each within 1 LSB (doc/datasheet.md), about 80 minutes for the four transients at once.
+- R29: the planted fault comparator_pair_length applied by hand to a copy of commit 8f03d78 with the threshold search of 08989e8, `signoff sim signoff/wimbex.toml model_sndr --corner ff`: comparator threshold +156 mV, 29.54 dB.
+- R30: `make core-fold` on commit 08989e8: the p-side folding node stays above 1.474 V and the output branches above 7.25 and 25.66 µA through the −0.572 V step, settling 245.27 ns.
+- R31: `make model-long` at tt on commit 08989e8: 59.64 dB at −1 dBFS, DNL 0.37 LSB, INL 0.23 LSB, no missing code (doc/datasheet.md).
 
 ## Quick start
 

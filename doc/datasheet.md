@@ -36,7 +36,7 @@ The sequencer's own power is not simulated, so the power figures hold the analog
 
 ## Mismatch
 
-`make dc-mismatch` runs adc_dc at tt on three fixed-seed mismatch samples (benches/long/mismatch.toml), with every drawn leaf extracted. Each sample meets the DC row (R17).
+`make dc-mismatch` runs adc_dc at tt on three fixed-seed mismatch samples (benches/long/mismatch.toml), with every drawn leaf extracted. Each sample met the DC row in R17, on the OTA before review finding C1 and the 0.6 V reference. It was not run again; make range-ends below ran the same samples on the present OTA.
 
 | Sample | β | Largest DC error after the gain fit | Largest unrounded fit error | Offset | Wake-up error | Power |
 |---|---|---|---|---|---|---|
@@ -45,6 +45,15 @@ The sequencer's own power is not simulated, so the power figures hold the analog
 | 3 | 1.78866 | 0.60 LSB | 0.10 LSB | −5.22 LSB | 0.40 LSB | 0.189 mW |
 
 An earlier run (R14) gave 6.73 LSB on sample 3. It ran with xtrtol=7 and with rst_n held through the idle of the third train, both since taken out (doc/failures.md).
+
+`make range-ends` converts the estimation pair and −0.6, −0.3, +0.3 and +0.6 V in one transient at tt, nominal and on the same three fixed-seed samples, with the gain fitted on those four points (R28). The top conversion reads 1023, the highest code, where the ideal transfer gives 1024.0, so every part shows 1 LSB there against the 2 LSB of the DC row. Unrounded, each end lies within 0.11 LSB of the ideal transfer, so no part saturates at either end of the full scale.
+
+| Part | β | −0.6 V | −0.3 V | +0.3 V | +0.6 V | Largest unrounded error |
+|---|---|---|---|---|---|---|
+| nominal | 1.78831 | 0.02 | 255.99 | 768.04 | 1024.00 | 0.04 LSB |
+| sample 1 | 1.78785 | −0.04 | 256.11 | 767.95 | 1024.04 | 0.11 LSB |
+| sample 2 | 1.78820 | 0.03 | 256.03 | 767.96 | 1024.07 | 0.07 LSB |
+| sample 3 | 1.78866 | 0.05 | 255.89 | 768.09 | 1023.95 | 0.11 LSB |
 
 The offset row is met over 30 mismatch samples at tt in R19: mean − 3σ is −32.6 mV and mean + 3σ is +29.4 mV against ±40 mV, measured at the comparator on the extracted core's outputs.
 
@@ -87,11 +96,11 @@ Power-down draws 0.20 µA from vdda at ff with the clock running, stopped high a
 | Phase generator | crossings of the squared φ2 under a 30 mV disturbance on vddd | 1 at every corner and crossing | phase_order, R10 and R11 |
 | Phase generator | size | 87 cells: 8 enable latches and the decision latch as resettable latches (dlrtp_1), one res_high_po and one MIM capacitor | cells/phasegen.spice |
 
-The OTA, comparator, switch and bias figures marked as development runs predate the drawn core and come from single `signoff sim` runs on the schematic. The phase_order figures at tt did not finish in R10. In R19 they are 0.863 ns break before make, 314.5 ns amplify window, 1.041 ns gap and 25.53 ns from the comparator clock to the late fall.
+The comparator, switch and bias figures marked as development runs predate the drawn core and come from single `signoff sim` runs on the schematic. The OTA's figures are from the resize of R22, extracted unless marked. The phase_order figures at tt did not finish in R10. In R19 they are 0.863 ns break before make, 314.5 ns amplify window, 1.041 ns gap and 25.53 ns from the comparator clock to the late fall.
 
 ## Corner crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges (R11). No bench stopped working and no row was missed. The closest margins are at ff, 1.9 V, 85 °C with high resistance and capacitance, where break before make is 0.668 ns, the amplify window 314.1 ns and the residue settling 215.4 ns, slower there than at any corner. The full table, with every figure and the time of each run, is doc/tables/crossings.md.
+Each block's shortest bench was run once at the crossings of the specification's ranges (R11), on the OTA before review finding C1 and the 0.6 V reference. The crossings were not run again on the OTA of R22, except the switch resistance at the new reference levels (R20). No bench stopped working and no row was missed. The closest margins are at ff, 1.9 V, 85 °C with high resistance and capacitance, where break before make is 0.668 ns, the amplify window 314.1 ns and the residue settling 215.4 ns, slower there than at any corner. The full table, with every figure and the time of each run, is doc/tables/crossings.md.
 
 | Bench | Figure | Limit | x_ss_cold | x_ff_hot_low | x_ss_lowrc | x_ff_highrc | a17_d19 | a19_d17 |
 |---|---|---|---|---|---|---|---|---|
@@ -109,11 +118,37 @@ The crossings are x_ss_cold (ss, 1.7 V, −20 °C, typical passives), x_ff_hot_l
 
 ## Idle with the clock stopped
 
-With en high and the clock stopped, the CMFB refresh stops and leakage moves the CMFB node. At ff it drifts by 36 mV in 100 ms with the clock stopped high and 18 mV stopped low. A start taken on the first edge after the clock restarts moves the first conversion of a 0.55 V input by 1.02 LSB (stopped high) and 0.49 LSB (stopped low) from the settled one, and by 0.49 LSB when start comes four periods after the restart (R12). The host should therefore run four clock periods before start after such an idle, or lower en, whose precharge restores the CMFB charge.
+With en high and the clock stopped, the CMFB refresh stops and leakage moves the CMFB node. These figures are from the OTA before review finding C1 and were not run again. At ff it drifts by 36 mV in 100 ms with the clock stopped high and 18 mV stopped low. A start taken on the first edge after the clock restarts moves the first conversion of a 0.55 V input by 1.02 LSB (stopped high) and 0.49 LSB (stopped low) from the settled one, and by 0.49 LSB when start comes four periods after the restart (R12). The host should therefore run four clock periods before start after such an idle, or lower en, whose precharge restores the CMFB charge.
 
-## Noise
+## Noise and distortion
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so no noise figure is given yet. The noise estimate from .noise belongs to the real-number model, which is not built.
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate. The OTA's noise comes from .noise of its H and P networks with their loads, read across the capacitors that sample them (Cs and Cf in H, Ch in P), which includes each switch's kT/C, and the input's kT/C from the capacitances read at the corner. The terms below are referred to the input, the per-step ones through the 1/(β² − 1) sum of the fourteen steps. They are the block runs of model_sndr at ff, 85 °C (R25) and of make model-long at tt (R31).
+
+| Term | Where it acts | tt, 27 °C | ff, 85 °C | Share at ff |
+|---|---|---|---|---|
+| kT/C of Cs and Cf sampling the input | input | 55.8 µV | 65.2 µV | 9 % |
+| kT/C of Ch at the end of each P | each step | 39.9 µV | 46.6 µV | 5 % |
+| OTA in P, held on Ch | each step | 101.9 µV | 120.8 µV | 30 % |
+| kT/C of Cs and Cf resampling in H | each step | 67.4 µV | 78.6 µV | 13 % |
+| OTA in H, on Cs and Cf | each step | 121.6 µV | 145.1 µV | 44 % |
+| Total | input | 185.5 µV | 219.7 µV | 100 % |
+| Plan budget | input | | 100 µV | |
+
+The total is about twice the plan's 100 µV, whose per-step budget of 80 µV held too little for the OTA (review finding 49). With 338 µV rms of quantization noise the SNDR at −1 dBFS is still 59.64 dB at tt and 59.28 dB at ff in the model (R31, R25).
+
+Distortion stays within the plan's 60 µV rms. The curvature and settling terms of the residue map are all below three standard errors at every corner, so the map is linear with its memory term, and what bends the transfer is the sampling switch's fitted e_sw. With the noise off, the model's harmonics 2 to 9 at −1 dBFS carry 15.2 µV rms at tt and 26.5 µV at ff, where an ideal 10-bit quantizer alone puts 20.8 µV in the same bins (R25, R31 parameters). The comparator's noise (340 µV at tt, 404 µV at ff, an estimate from its input pair's gm over the decision) and its threshold act only on decisions, which the redundancy window absorbs.
+
+## Real-number model
+
+![Model spectrum at −1 dBFS, tt](plots/model_spectrum.png)
+
+![Model DNL and INL from a slow ramp, tt](plots/model_linearity.png)
+
+`make model-long` at tt (R31) converts a ramp of 24,576 conversions from −0.605 to +0.605 V (15 to 31 hits a code): DNL 0.37 LSB and INL 0.23 LSB at the worst code, with no missing code, both from the model's noise. Its SNDR against input level:
+
+| Level | −40 | −30 | −20 | −10 | −6 | −3 | −1 | 0 dBFS |
+|---|---|---|---|---|---|---|---|---|
+| SNDR (dB) | 21.40 | 31.13 | 41.03 | 50.80 | 54.71 | 57.59 | 59.64 | 60.50 |
 
 ## Runs
 
@@ -125,3 +160,4 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 - R17: `make dc-mismatch` on 2026-12-24, on the decks of commit 7197017.
 - R18: the third train of `make rst-release` at ff, 2026-12-24, described in the README.
 - R19: `.ci/run` in a clean clone of commit 11f7c07, 2026-12-24, described in the README.
+- R20 to R32: described in the README (R20 the switch at the reference levels, R22 the OTA resize, R25 the model's noise at ff, R28 `make range-ends`, R31 `make model-long`, R32 the clean-clone CI run).
