@@ -50,12 +50,18 @@ clean:
 	rm -rf $(BUILD)
 
 # PLOTS AND LONG RUNS
-# The DC plot reads the last `make signoff`; the model plots read `make model-long`.
-plots: model-long
+# The DC plot reads the last `make signoff`, or without one runs adc_dc at the three corners (about an hour);
+# the model plots read `make model-long`.
+DC_RUNS := $(if $(wildcard $(BUILD)/signoff/wimbex/spec/adc_dc),$(BUILD)/signoff/wimbex/spec,$(BUILD)/dc_runs/spec)
+
+plots: model-long $(DC_RUNS)/adc_dc
 	$(PYTHON) -m pip install -q ".[plot]"
 	$(PYTHON) scripts/plot_model.py $(BUILD)/model_long/spec/model_long/tt --out doc/plots
-	$(PYTHON) scripts/plot_dc.py $(BUILD)/signoff/wimbex/spec
+	$(PYTHON) scripts/plot_dc.py $(DC_RUNS)
 	klayout -zz -r scripts/plot_layout.py
+
+$(BUILD)/dc_runs/spec/adc_dc: sim layout
+	$(SIGNOFF) sim signoff/wimbex.toml adc_dc --out $(BUILD)/dc_runs
 
 cap-readout:
 	for corner in tt ss ff; do $(SIGNOFF) sim benches/long/long.toml cap_readout --corner $$corner --out build/long_cap_$$corner; done

@@ -110,7 +110,7 @@ make test            # decoder, spectrum, block-fit, model and sequencer tests
 | `make core-fold` | core_settle at ss −20 °C with the OTA's folding nodes and output-branch currents read through the largest P step |
 | `make model-long` | the model's INL and DNL from a 24,576-conversion ramp and its SNDR from −40 to 0 dBFS, from block runs at tt |
 
-`make plots` installs matplotlib (the plot extra of pyproject.toml), runs `make model-long` and draws the model's spectrum and linearity, the DC error plot from the last `make signoff` (which it needs) and the layout of the core.
+`make plots` installs matplotlib (the plot extra of pyproject.toml), runs `make model-long` and draws the model's spectrum and linearity, the DC error plot from the last `make signoff` (or, without one, from adc_dc run at the three corners, about an hour) and the layout of the core.
 
 ## Sign-off
 
