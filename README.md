@@ -27,36 +27,36 @@ The design is described in doc/design.md, the review findings in doc/design_revi
 
 ## Results
 
-The MDAC core (the OTA, and the switch, capacitor and CMFB array), the comparator and the bias generator are drawn, and every bench that holds one simulates its capacitance extraction. The phase generator and the switch drivers are simulated from their schematics. signoff labels a figure "schematic" when any cell of its bench is a schematic, so the Source column below says which parts were extracted. The model rows wait for the real-number model and stand in signoff/pending.
+The MDAC core (the OTA, and the switch, capacitor and CMFB array), the comparator and the bias generator are drawn, and every bench that holds one simulates its capacitance extraction. The phase generator and the switch drivers are simulated from their schematics. signoff labels a figure "schematic" when any cell of its bench is a schematic, so the Source column below says which parts were extracted. The model's figures come from the real-number model with its parameters from block runs of the extracted leaves at the same corner, and its noise terms are estimates from .noise.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R19 |
-| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R19 |
-| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R19 |
-| power | ≤ 0.5 mW | 0.193 mW | tt | extracted core, comparator and bias | R19 |
-| powerdown_current | ≤ 2 µA | 0.203 µA | ff | schematic phase generator | R19 |
-| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R19 |
-| mdac_settling | ≤ 310 ns | 253.0 ns (−20 °C), 223.9 ns (85 °C) | ss | extracted core, schematic phase generator | R19 |
-| mdac_phase_margin | ≥ 60° | 68.00° (−20 °C), 69.67° (85 °C) | ss | extracted core | R19 |
-| ota_stability | ≥ 60° | 70.29° / 68.00° / 70.91° | tt / ss / ff | extracted core | R19 |
-| cmfb_stability | ≥ 60° | 88.48° / 87.42° / 89.28° | tt / ss / ff | extracted core | R19 |
-| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R19 |
-| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −32.6 mV, mean + 3σ = +29.4 mV | tt | extracted core and comparator | R19 |
-| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R19 |
-| phase_break_before_make | ≥ 0.5 ns | 0.863 / 1.177 / 0.668 ns | tt / ss / ff | schematic | R19 |
-| phase_amplify_window | ≥ 313 ns | 314.5 / 315.3 / 314.1 ns | tt / ss / ff | schematic | R19 |
-| phase_gap_phi2 | ≤ 2 ns | 1.041 / 1.498 / 0.841 ns | tt / ss / ff | schematic | R19 |
-| phase_comparator_to_phi2_fall | ≥ 10 ns | 25.53 / 33.64 / 19.41 ns | tt / ss / ff | schematic | R19 |
-| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R19 |
-| core_settling (mdac_core) | ≤ 310 ns | 259.5 ns (−20 °C), 227.4 ns (85 °C) | ss | every cell drawn | R19 |
-| model_sndr | ≥ 58.5 dB | not built | every corner | model | pending |
-| model_sndr_hot (stretch) | ≥ 60 dB | not built | 85 °C | model | pending |
-| model_agreement | ≤ 1 LSB | not built | every corner | model | pending |
+| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R32 |
+| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R32 |
+| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R32 |
+| power | ≤ 0.5 mW | 0.277 mW | tt | extracted core, comparator and bias | R32 |
+| powerdown_current | ≤ 2 µA | 0.203 µA | ff | schematic phase generator | R32 |
+| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R32 |
+| mdac_settling | ≤ 310 ns | 240.7 ns (−20 °C), 215.1 ns (85 °C) | ss | extracted core, schematic phase generator | R32 |
+| mdac_phase_margin | ≥ 60° | 67.46° (−20 °C), 68.93° (85 °C) | ss | extracted core | R32 |
+| ota_stability | ≥ 60° | 69.42° / 67.46° / 69.74° | tt / ss / ff | extracted core | R32 |
+| cmfb_stability | ≥ 60° | 84.38° / 84.57° / 84.87° | tt / ss / ff | extracted core | R32 |
+| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R32 |
+| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −35.2 mV, mean + 3σ = +27.5 mV | tt | extracted core and comparator | R32 |
+| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R32 |
+| phase_break_before_make | ≥ 0.5 ns | 0.863 / 1.177 / 0.668 ns | tt / ss / ff | schematic | R32 |
+| phase_amplify_window | ≥ 313 ns | 314.5 / 315.3 / 314.1 ns | tt / ss / ff | schematic | R32 |
+| phase_gap_phi2 | ≤ 2 ns | 1.041 / 1.498 / 0.841 ns | tt / ss / ff | schematic | R32 |
+| phase_comparator_to_phi2_fall | ≥ 10 ns | 25.53 / 33.64 / 19.41 ns | tt / ss / ff | schematic | R32 |
+| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R32 |
+| core_settling (mdac_core) | ≤ 310 ns | 245.3 ns (−20 °C), 217.4 ns (85 °C) | ss | every cell drawn | R32 |
+| model_sndr | ≥ 58.5 dB | 59.81 / 59.99 / 59.28 dB | tt / ss / ff | model, from extracted block runs | R32 |
+| model_sndr_hot (stretch) | ≥ 60 dB | unmet: 59.45 / 59.73 / 59.28 dB at 85 °C | tt / ss / ff | model, from extracted block runs | R32 |
+| model_agreement | ≤ 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model against the extracted core | R32 |
 | logic_bench, logic_reset | 0 | not wired into sign-off | tt | Icarus | pending |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, 0 | not built | tt | flow | pending |
 
-In R19 the eight DC inputs gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 at tt, ss and ff against the ideal 25.6 to 981.3, so the errors left are those of rounding to whole codes; the largest unrounded error after the gain fit is 0.08, 0.11 and 0.08 LSB. β is 1.78831, 1.78979 and 1.78755. R13 ran two deck changes that were taken out afterwards (xtrtol=7, and rst_n held through the idle of the third train), and both are described in doc/failures.md.
+In R32 the eight DC inputs gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 at tt, ss and ff against the ideal 25.6 to 981.3, so the errors left are those of rounding to whole codes; the largest unrounded error after the gain fit is 0.06, 0.06 and 0.09 LSB. β is 1.78831, 1.78979 and 1.78723. The model's eight codes equal the transistors' at every corner. The stretch row model_sndr_hot is printed and gates nothing: the model's noise is about twice the plan's budget (review finding 49, doc/datasheet.md). R13 ran two deck changes that were taken out afterwards (xtrtol=7, and rst_n held through the idle of the third train), and both are described in doc/failures.md.
 
 The runs:
 
@@ -85,6 +85,7 @@ The runs:
 - R29: the planted fault comparator_pair_length applied by hand to a copy of commit 8f03d78 with the threshold search of 08989e8, `signoff sim signoff/wimbex.toml model_sndr --corner ff`: comparator threshold +156 mV, 29.54 dB.
 - R30: `make core-fold` on commit 08989e8: the p-side folding node stays above 1.474 V and the output branches above 7.25 and 25.66 µA through the −0.572 V step, settling 245.27 ns.
 - R31: `make model-long` at tt on commit 08989e8: 59.64 dB at −1 dBFS, DNL 0.37 LSB, INL 0.23 LSB, no missing code (doc/datasheet.md).
+- R32: `.ci/run` in a clean clone of commit a9c9b5e on 2026-12-24 with an empty HOME, in a folder beside the shared lock, in 104 minutes (6,210 s), exit 0. make test passed (72 pytest tests and both Icarus sequencer benches). signoff/mdac_core.toml ended SIGNOFF PASS. signoff/wimbex.toml ended SIGNOFF OPEN: every row that has a bench was met, both planted faults were caught (bias_startup_gate and comparator_pair_length), the stretch row model_sndr_hot was printed unmet, and the logic and flow rows stand in signoff/pending. Its spec checks took 5,964 s. The later commits change documents and the plots target of the Makefile only.
 
 ## Quick start
 
@@ -136,12 +137,15 @@ This machine has eight cores. signoff runs up to eight benches at once and each 
 
 | Bench | Time | Notes |
 |---|---|---|
-| adc_dc | 69 to 73 minutes a corner in R19, the three corners at once | three transients a corner at trtol=1 and a 1 ns step, each about 45 CPU minutes at tt and ff and about 55 at ss |
+| adc_dc | about 99 minutes for the three corners at once in R32 (69 to 73 in R19, before the OTA resize and the model) | three transients a corner at trtol=1 and a 1 ns step, and one set of the model's block runs a corner (the same decks as model_sndr's, their CPU not printed by adc_dc) |
+| model_sndr | 2 to 4 minutes a run, six runs (tt, ss and ff, each also at 85 °C) in R32 | block runs of 215 to 280 CPU seconds each under CI's load (165 s on a quieter machine, R25), the model's 4,136 conversions in about 2 s |
 | offset_mc | 29 minutes for the 30 samples at tt in R19 | about 1.5 CPU minutes a sample at a 2 ns step, 2.2 at 1 ns |
 | phase_order | 10 minutes for three corners in R19 | |
 | rst_latch, rst_latch_high | 13 and 20 minutes for three corners each in R19 | |
 | mdac_settle, ota_loop, bias_start, adc_pd | a few minutes each | |
 | signoff/mdac_core.toml | about 1 minute | DRC, LVS, extraction, the planted fault and core_settle at ss |
+| planted fault comparator_pair_length | a few minutes | model_sndr at tt, ss and ff on a patched copy |
+| make range-ends, make model-long, make core-fold | about 80, 4 and 3 minutes (R28, R31, R30) | outside CI |
 | make test | under 10 s | pytest and the Icarus benches |
 
-The whole CI run took 74 minutes in R19 against its 45-minute budget, and is listed in signoff/pending (ci_time) after three recorded attempts. adc_dc's nine transients alone take about 440 CPU minutes, more than 45 minutes of eight cores. The levers measured outside CI are in doc/failures.md. Taken: stopping the clock between the wake-up and the settled conversions, and a 2 ns step in offset_mc. Not taken: xtrtol=7, which was taken in R13 and taken out because it moves the residues by millivolts at ff (R16), a step cap above 1 ns, at which the φ2 Schmitt trigger and the decision latch flip (R16), reltol=1e-3 and 3e-4, and method=gear.
+The whole CI run took 104 minutes (6,210 s) in R32 against the 85 minutes that this build aimed at and the specification's 30, and stays listed in signoff/pending (ci_time). The new work adds about 25 CPU minutes on a quiet machine (nine sets of block runs, each about 165 s, and the model runs), and about 37 under CI's load, where the same runs took 215 to 280 s each. Most of the time is still adc_dc's nine whole-macro transients at a 1 ns step, which ran longer with the resized OTA and the heavier load. The levers measured outside CI are in doc/failures.md. Taken: stopping the clock between the wake-up and the settled conversions, a 2 ns step in offset_mc, a 4 ns step in the model's core transient (its fit within 0.005 mV of a 1 ns run) and ten noise points a decade (within 0.1 % of twenty). Not taken: xtrtol=7, which was taken in R13 and taken out because it moves the residues by millivolts at ff (R16), a step cap above 1 ns, at which the φ2 Schmitt trigger and the decision latch flip (R16), reltol=1e-3 and 3e-4, and method=gear.

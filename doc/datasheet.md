@@ -21,14 +21,16 @@ WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts �
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Estimated β | 1.78831 | 1.78979 | 1.78755 | R19 |
-| Largest DC code error after the gain fit, eight inputs | 0.40 LSB | 0.40 LSB | 0.40 LSB | R19 |
-| Largest unrounded error after the gain fit | 0.08 LSB | 0.11 LSB | 0.08 LSB | R19 |
-| Code error of the conversions started 5.04 µs after en | 0.40 LSB | 0.40 LSB | 0.40 LSB | R19 |
-| Offset | −0.06 LSB | −0.05 LSB | −0.09 LSB | R19 |
-| Power from vdda and vddd while converting | 0.193 mW | 0.138 mW | 0.275 mW | R19 |
+| Estimated β | 1.78831 | 1.78979 | 1.78723 | R32 |
+| Largest DC code error after the gain fit, eight inputs | 0.40 LSB | 0.40 LSB | 0.40 LSB | R32 |
+| Largest unrounded error after the gain fit | 0.06 LSB | 0.06 LSB | 0.09 LSB | R32 |
+| Code error of the conversions started 5.04 µs after en | 0.40 LSB | 0.40 LSB | 0.40 LSB | R32 |
+| Offset | −0.07 LSB | −0.06 LSB | −0.03 LSB | R32 |
+| Power from vdda and vddd while converting | 0.277 mW | 0.196 mW | 0.394 mW | R32 |
+| Model SNDR at −1 dBFS (stretch 60 dB at 85 °C) | 59.81 dB (59.45 at 85 °C) | 59.99 dB (59.73 at 85 °C) | 59.28 dB | R32 |
+| Model codes against transistor codes, eight DC inputs | 0 LSB | 0 LSB | 0 LSB | R32 |
 
-These figures are from the extracted core, comparator and bias, with β, the offset and the gain taken from conversions that open 30.04 µs after en and the two wake-up conversions judged against them. At every corner the eight DC inputs −0.57 to +0.55 V gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 against the ideal 25.6 to 981.3, so the errors left are those of rounding to whole codes. The plot below was drawn from R8, on the schematic core, which gave the same codes at every corner. It was not redrawn, because matplotlib is not installed on this machine.
+These figures are from the extracted core, comparator and bias, with β, the offset and the gain taken from conversions that open 30.04 µs after en and the two wake-up conversions judged against them. At every corner the eight DC inputs −0.57 to +0.55 V gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 against the ideal 25.6 to 981.3, so the errors left are those of rounding to whole codes. The plot below was drawn from R32, on the extracted core.
 
 ![DC code error after the gain fit at tt, ss and ff](plots/dc_error.png)
 
@@ -55,21 +57,21 @@ An earlier run (R14) gave 6.73 LSB on sample 3. It ran with xtrtol=7 and with rs
 | sample 2 | 1.78820 | 0.03 | 256.03 | 767.96 | 1024.07 | 0.07 LSB |
 | sample 3 | 1.78866 | 0.05 | 255.89 | 768.09 | 1023.95 | 0.11 LSB |
 
-The offset row is met over 30 mismatch samples at tt in R19: mean − 3σ is −32.6 mV and mean + 3σ is +29.4 mV against ±40 mV, measured at the comparator on the extracted core's outputs.
+The offset row is met over 30 mismatch samples at tt in R32: mean − 3σ is −35.2 mV and mean + 3σ is +27.5 mV against ±40 mV, measured at the comparator on the extracted core's outputs.
 
 ## MDAC core
 
-Power-down draws 0.20 µA from vdda at ff with the clock running, stopped high and stopped low (R19), and the same with vddd at 1.7 V and vdda at 1.9 V (a single run outside CI, design review finding 29).
+Power-down draws 0.20 µA from vdda at ff with the clock running, stopped high and stopped low (R32), and the same with vddd at 1.7 V and vdda at 1.9 V (a single run outside CI, design review finding 29).
 
 
 | Figure | Value | Source | Bench and run |
 |---|---|---|---|
-| Residue settling to 0.05 % in P1, 0.528 V step, core driven alone and loaded by the comparator | 259.5 ns (ss −20 °C), 227.4 ns (ss 85 °C) | every cell drawn | core_settle, R19 |
-| Residue settling to 0.05 % in P1, whole macro, 0.48 V step | 253.0 ns (ss −20 °C), 223.9 ns (ss 85 °C) | extracted core | mdac_settle, R19 |
-| Lowest differential loop phase margin (T, T held, H, P and both Ch-open networks) | 70.29° (tt), 68.00° (ss −20 °C), 69.67° (ss 85 °C), 70.91° (ff) | extracted core | ota_loop, R19 |
-| Lowest common-mode loop phase margin | 88.48° (tt), 87.42° (ss), 89.28° (ff) | extracted core | ota_loop, R19 |
-| DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | ota, mdac_array, comparator, bias | signoff/mdac_core.toml, R19 |
-| Area | 14,696 µm² (ota), 39,352 µm² (mdac_array), 1,829 µm² (comparator), 2,210 µm² (bias) | layout | R19 |
+| Residue settling to 0.05 % in P1, 0.572 V step, core driven alone and loaded by the comparator | 245.3 ns (ss −20 °C), 217.4 ns (ss 85 °C) | every cell drawn | core_settle, R32 |
+| Residue settling to 0.05 % in P1, whole macro, 0.52 V step | 240.7 ns (ss −20 °C), 215.1 ns (ss 85 °C) | extracted core | mdac_settle, R32 |
+| Lowest differential loop phase margin (T, T held, H, P and both Ch-open networks) | 69.42° (tt), 67.46° (ss −20 °C), 68.93° (ss 85 °C), 69.74° (ff) | extracted core | ota_loop, R32 |
+| Lowest common-mode loop phase margin | 84.38° (tt), 84.57° (ss), 84.87° (ff) | extracted core | ota_loop, R32 |
+| DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | ota, mdac_array, comparator, bias | signoff/mdac_core.toml, R32 |
+| Area | 20,196 µm² (ota), 39,352 µm² (mdac_array), 1,829 µm² (comparator), 2,210 µm² (bias) | layout | R32 |
 
 ![Layout of the MDAC core's leaves](plots/core_layout.png)
 
