@@ -11,9 +11,9 @@ from wimbex_host import FULL_SCALE_V, DecodeError, code, estimate_beta, fit_gain
 from wimbex_host.spectrum import coherent_cycles, largest_spur, sine_inputs, sndr_db  # noqa: E402
 from model_blocks import block_parameters  # noqa: E402
 from model_run import NAMES, run_model  # noqa: E402
+from adc_dc import DC_INPUTS_V  # noqa: E402
 
 PAIRS = 16
-DC_INPUTS_V = [-0.57, -0.41, -0.25, -0.09, 0.07, 0.23, 0.39, 0.55]
 LENGTH = 4096
 SAMPLE_RATE_HZ = 100e3
 CYCLES = coherent_cycles(LENGTH, 0.1)
