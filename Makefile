@@ -26,11 +26,12 @@ benches:
 	$(PYTHON) scripts/make_ota_loop.py
 	$(PYTHON) scripts/make_phase_order.py
 
-test: logic
+test:
 	$(PYTHON) -m pytest -q
 
+# The sign-off logic bench, run alone: the sequencer around the model, and the reset test
 logic:
-	$(MAKE) -C tests/logic
+	$(PYTHON) benches/logic.py $(BUILD)/logic
 
 convert: sim
 	$(SIGNOFF) sim $(CONFIG) adc_dc --corner tt

@@ -63,7 +63,7 @@ First review of the plan
      - bits[0] held the previous conversion's b15.
      - moderate
      - Bits and valid published on the rising edge that ends cycle 15.
-     - sequencer testbench in Icarus (tests/logic)
+     - logic_bench row (benches/logic/wimbex_seq_tb.sv, valid and bits checked at the edge that ends cycle 15)
 
 Second review of the plan
 -------------------------

@@ -1,4 +1,0 @@
-all:
-	sh run.sh
-
-.PHONY: all

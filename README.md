@@ -126,9 +126,9 @@ The corners are tt (1.8 V, 27 °C), ss (1.7 V, −20 °C, high resistance and ca
 | cells/ | one SPICE subcircuit a block: ota, cmfb, mdac_array, mdac_caps, tgate, comparator, bias, phasegen, and the wiring levels mdac_core and wimbex |
 | rtl/ | the sequencer and its d_cosim wrapper, and the real-number model of the stage and comparator |
 | host/wimbex_host/ | the host decoder (β estimation, reconstruction, offset, gain fit) and the SNDR measurement |
-| benches/ | ngspice decks, the whole-macro command bench adc_dc.py, the model's block runs (model_blocks.py), its testbench and runner, and the command benches model_sndr.py and model_long.py |
+| benches/ | ngspice decks, the whole-macro command bench adc_dc.py, the sequencer's logic bench and reset test in Icarus (logic.py, logic/), the model's block runs (model_blocks.py), its testbench and runner, and the command benches model_sndr.py and model_long.py |
 | scripts/ | gm/ID and delay tables from the kit, the generators of the core, loop and phase benches, the layout of the MDAC core's leaves (draw_core.py) and its plot, and the crossings runner |
-| tests/ | pytest tests, the Icarus sequencer benches (tests/logic) and the planted faults (tests/faults) |
+| tests/ | pytest tests, the logic bench's case file (tests/cases) and the planted faults (tests/faults) |
 | doc/ | design note, review table, failures, tables |
 
 ## CPU time
