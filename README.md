@@ -86,6 +86,10 @@ The runs:
 - R30: `make core-fold` on commit 08989e8: the p-side folding node stays above 1.474 V and the output branches above 7.25 and 25.66 µA through the −0.572 V step, settling 245.27 ns.
 - R31: `make model-long` at tt on commit 08989e8: 59.64 dB at −1 dBFS, DNL 0.37 LSB, INL 0.23 LSB, no missing code (doc/datasheet.md).
 - R32: `.ci/run` in a clean clone of commit a9c9b5e on 2026-12-24 with an empty HOME, in a folder beside the shared lock, in 104 minutes (6,210 s), exit 0. make test passed (72 pytest tests and both Icarus sequencer benches). signoff/mdac_core.toml ended SIGNOFF PASS. signoff/wimbex.toml ended SIGNOFF OPEN: every row that has a bench was met, both planted faults were caught (bias_startup_gate and comparator_pair_length), the stretch row model_sndr_hot was printed unmet, and the logic and flow rows stand in signoff/pending. Its spec checks took 5,964 s. The later commits change documents and the plots target of the Makefile only.
+- R33: rst_latch at tt from R32's deck, run twice beside each other with `rusage all`, without and with bypass=1: 382 and 284 CPU seconds, both with no switch closed after rst_n and 0.359 µA from the references (doc/failures.md, "Device bypass tried for speed").
+- R34: `signoff sim signoff/wimbex.toml adc_dc --corner tt` and `--corner ff` on commit aa04f68 with bypass=1 in adc_dc's decks, in two clean clones: 0.40 LSB, agreement 0 LSB and the codes of R32, β 1.78799 (tt) and 1.78690 (ff), 5 and 6 of 12 records different from R32 in their last decisions; 112 and 103 CPU minutes for the bench. The option was not taken.
+- R35: `signoff sim signoff/wimbex.toml model_sndr --corner tt` on commit aa04f68 without and with bypass=1 in the core decks: 59.805 and 59.756 dB (59.445 and 59.494 at 85 °C), 340 and 291 CPU seconds for both runs.
+- R36: train0 of R34 at tt run alone, with and without bypass=1, beside each other: 1,626 and 2,293 CPU seconds (208,429 and 209,564 time points); the run without it gave R32's four records.
 
 ## Quick start
 

@@ -125,6 +125,12 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 - offset_mc steps at 2 ns. On mismatch sample 1 of R10, 1, 2 and 4 ns gave an offset of -0.5356, -0.5346 and -0.5381 mV, and the 2 ns run took 88 CPU seconds against 129. The same deck run without signoff's ngspice start-up file (ngbehavior=hsa) gave -12.35 mV. The cause of that difference was not traced, and the levers are measured with signoff's start-up file. The kit's own ngspice start-up file sets the same ngbehavior=hsa (BSIM compatibility for nf against W), so a run without it does not use the kit's model, and the sign-off figure is the kit's.
 - The trtol=20 run had no effect on the step control, because the co-simulated sequencer makes ngspice lower trtol to 1 (see the next entry). Its identical records and its 11 % came from the load of the machine, not from the option.
 
+## Device bypass tried for speed
+- Failure: with ngspice's bypass=1, which reuses a transistor's last evaluation while its terminal voltages and currents move by less than the Newton tolerances, adc_dc gave the codes and rows of R32 at tt and ff (0.40 LSB, agreement 0 LSB), but 5 of the 12 records at tt and 6 of 12 at ff differ from R32 in their last one or two decisions, and β moved from 1.78831 to 1.78799 (tt) and from 1.78723 to 1.78690 (ff) (R34). In the model's core transient it moved the sampling switch's cubic term from 3.4e-4 to 1.0e-5 and model_sndr at tt from 59.805 to 59.756 dB (R35).
+- Cause: the last decisions of a 15-step record carry the sampled input times β^13, so a microvolt at the sampling instant moves them. The trtol=1 runs at 1 and 2 ns and at 0.5 ns gave equal records, so the records resolve the simulation's own error, and bypass adds more than the step does.
+- Measured: train0 at tt took 1,626 CPU seconds with bypass against 2,293 without (29 % less, R36, the run without it repeating R32's records), and rst_latch at tt 284 against 382 with the same figures (R33).
+- Fix: not taken. The records are the figure that a speed lever must hold, and the CI time stays listed in signoff/pending.
+
 ## First conversion after a stopped-clock idle
 - Failure: at ff, with the clock stopped high for 100 ms and start taken on the first edge after the restart, the first conversion of a 0.55 V input came out 1.02 LSB from the settled one (code 979 against 980), over the 1 LSB that the project allows for it.
 - Cause: with the clock stopped high the closed c1 switches join the refresh capacitors to the CMFB node, and their junction leakage drifts it by 36 mV in 100 ms. Only two refresh phases run before T, and each removes about 17 % of the error, so the output common mode is 180 mV low at the end of T. The same bench with the node at its refreshed voltage gives identical records.
