@@ -51,18 +51,33 @@ clean:
 	rm -rf $(BUILD)
 
 # PLOTS AND LONG RUNS
-# The DC plot reads the last `make signoff`, or without one runs adc_dc at the three corners (about an hour);
-# the model plots read `make model-long`.
-DC_RUNS := $(if $(wildcard $(BUILD)/signoff/wimbex/spec/adc_dc),$(BUILD)/signoff/wimbex/spec,$(BUILD)/dc_runs/spec)
+# The DC, settling and loop-gain plots read the last `make signoff`, or without one run their benches (adc_dc at
+# the three corners takes about an hour); the model plots read `make model-long`.
+SIGNOFF_RUN := $(BUILD)/signoff/wimbex
+DC_RUNS := $(if $(wildcard $(SIGNOFF_RUN)/spec/adc_dc),$(SIGNOFF_RUN)/spec,$(BUILD)/dc_runs/spec)
+SETTLE_RUN := $(if $(wildcard $(SIGNOFF_RUN)/spec/mdac_settle/ss_temp_-20*/residue_p.txt),$(SIGNOFF_RUN),$(BUILD)/settle_run)
+LOOP_RUN := $(if $(wildcard $(SIGNOFF_RUN)/spec/ota_loop/*/loop_t.txt),$(SIGNOFF_RUN),$(BUILD)/loop_run)
 
-plots: model-long $(DC_RUNS)/adc_dc
+SETTLE_FILE := $(or $(firstword $(wildcard $(SIGNOFF_RUN)/spec/mdac_settle/ss_temp_-20*/residue_p.txt)),$(BUILD)/settle_run/spec/mdac_settle/ss_temp_-20.0/residue_p.txt)
+LOOP_FILE := $(or $(firstword $(wildcard $(SIGNOFF_RUN)/spec/ota_loop/*/loop_t.txt)),$(BUILD)/loop_run/spec/ota_loop/ss_temp_85.0/loop_t.txt)
+
+plots: model-long $(DC_RUNS)/adc_dc $(SETTLE_FILE) $(LOOP_FILE) | layout
 	$(PYTHON) -m pip install -q ".[plot]"
 	$(PYTHON) scripts/plot_model.py $(BUILD)/model_long/spec/model_long/tt --out doc/plots
 	$(PYTHON) scripts/plot_dc.py $(DC_RUNS)
+	$(PYTHON) scripts/plot_settle.py $(SETTLE_RUN)
+	$(PYTHON) scripts/plot_loop.py $(LOOP_RUN)
 	klayout -zz -r scripts/plot_layout.py
 
-$(BUILD)/dc_runs/spec/adc_dc: sim layout
+# sim and layout are phony, so they are order-only here to keep a finished run from being made again.
+$(BUILD)/dc_runs/spec/adc_dc: | sim layout
 	$(SIGNOFF) sim signoff/wimbex.toml adc_dc --out $(BUILD)/dc_runs
+
+$(BUILD)/settle_run/spec/mdac_settle/ss_temp_-20.0/residue_p.txt: | sim layout
+	$(SIGNOFF) sim signoff/wimbex.toml mdac_settle --corner ss --at temp=-20 --out $(BUILD)/settle_run
+
+$(BUILD)/loop_run/spec/ota_loop/ss_temp_85.0/loop_t.txt: | layout
+	$(SIGNOFF) sim -j 1 signoff/wimbex.toml ota_loop --corner ss --at temp=-20,85 --out $(BUILD)/loop_run
 
 cap-readout:
 	for corner in tt ss ff; do $(SIGNOFF) sim benches/long/long.toml cap_readout --corner $$corner --out build/long_cap_$$corner; done

@@ -43,5 +43,17 @@ if abs(final) gt 0.1
   echo "settle_ns = $&settle_ns"
 end
 echo "p1_residue_v = $&final_v"
+
+* WAVEFORM FOR THE DATASHEET
+* The window from 20 ns before to 800 ns after the P step gets a plot of its own, so that wrdata writes its own
+* time scale (time from the P step) beside the residue and not the whole transient's.
+let first = floor(mean(time lt (t_amp - 20n)) * length(time))
+let last = floor(mean(time lt (t_amp + 800n)) * length(time))
+set transient = $curplot
+setplot new
+let since_step = {$transient}.time[{$transient}.first,{$transient}.last] - {$transient}.t_amp
+let residue = {$transient}.residue[{$transient}.first,{$transient}.last]
+setscale since_step
+wrdata residue_p.txt residue
 .endc
 .end

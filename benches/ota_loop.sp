@@ -268,6 +268,8 @@ alter icm_tx acmag = 0
 alter icm_px acmag = 0
 
 * LOOP GAINS
+set wr_singlescale
+set wr_vecnames
 let tv = -({$run1}.v(op_t)-{$run1}.v(on_t))/({$run1}.v(xp_t)-{$run1}.v(xn_t))
 let id = ({$run2}.i(vinjp_t)-{$run2}.i(vinjn_t))/2
 let ti = id/(1-id)
@@ -290,6 +292,7 @@ let cm_pm_deg = 180+cm_phase
 let cm_ugf_mhz = cm_ugf/1e6
 echo "network t"
 print dm_pm_deg cm_pm_deg dm_ugf_mhz cm_ugf_mhz
+wrdata loop_t.txt dm_db dm_ph
 let tv = -({$run1}.v(op_th)-{$run1}.v(on_th))/({$run1}.v(xp_th)-{$run1}.v(xn_th))
 let id = ({$run2}.i(vinjp_th)-{$run2}.i(vinjn_th))/2
 let ti = id/(1-id)
@@ -334,6 +337,7 @@ let cm_pm_deg = 180+cm_phase
 let cm_ugf_mhz = cm_ugf/1e6
 echo "network h"
 print dm_pm_deg cm_pm_deg dm_ugf_mhz cm_ugf_mhz
+wrdata loop_h.txt dm_db dm_ph
 let tv = -({$run1}.v(op_p)-{$run1}.v(on_p))/({$run1}.v(xp_p)-{$run1}.v(xn_p))
 let id = ({$run2}.i(vinjp_p)-{$run2}.i(vinjn_p))/2
 let ti = id/(1-id)
@@ -356,6 +360,7 @@ let cm_pm_deg = 180+cm_phase
 let cm_ugf_mhz = cm_ugf/1e6
 echo "network p"
 print dm_pm_deg cm_pm_deg dm_ugf_mhz cm_ugf_mhz
+wrdata loop_p.txt dm_db dm_ph
 let tv = -({$run1}.v(op_tx)-{$run1}.v(on_tx))/({$run1}.v(xp_tx)-{$run1}.v(xn_tx))
 let id = ({$run2}.i(vinjp_tx)-{$run2}.i(vinjn_tx))/2
 let ti = id/(1-id)

@@ -19,6 +19,9 @@ NETWORKS = [
      {"con", "cfo", "rp", "c2"}),
 ]
 
+# Networks whose differential loop gain is written for the datasheet plot
+WRITTEN = ("t", "h", "p")
+
 
 def network(name, label, closed):
     high, low = f"hi_{name}", f"lo_{name}"
@@ -126,7 +129,7 @@ def loop_deck():
         for source, _ in run:
             control += [f"alter {source}_{name} acmag = 0" for name in names]
 
-    control += ["", "* LOOP GAINS"]
+    control += ["", "* LOOP GAINS", "set wr_singlescale", "set wr_vecnames"]
     for name in names:
         control += [
             f"let tv = -({{$run1}}.v(op_{name})-{{$run1}}.v(on_{name}))/({{$run1}}.v(xp_{name})-{{$run1}}.v(xn_{name}))",
@@ -152,6 +155,8 @@ def loop_deck():
             f"echo \"network {name}\"",
             "print dm_pm_deg cm_pm_deg dm_ugf_mhz cm_ugf_mhz",
         ]
+        if name in WRITTEN:
+            control.append(f"wrdata loop_{name}.txt dm_db dm_ph")
     return deck + control + [".endc", ".end"]
 
 

@@ -17,6 +17,18 @@ WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts �
 | bits[14:0] | output | vddd | raw decisions, bits[14] = b1, published with valid |
 | valid | output | vddd | high for one clock period on the edge that ends cycle 15 |
 
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supplies vdda and vddd | 1.7 to 1.9 V, each independent of the other |
+| Temperature | −20 to 85 °C |
+| Clock | 1.6 MHz, 16 periods a conversion (100 kS/s), each half period at least 311.5 ns |
+| Input | 1.2 V peak-to-peak differential around 0.9 V, through at most 1 kΩ per side |
+| References | vrefp 1.225 V, vrefn 0.575 V, vcm 0.9 V, each decoupled by 100 nF at its pin |
+| Start-up | start at least 5 µs after en rises for a conversion that meets the DC row |
+| Sign-off corners | tt (1.8 V, 27 °C), ss (1.7 V, −20 °C, high resistance and capacitance) and ff (1.9 V, 85 °C, low), with settling and phase margin also at ss 85 °C and the stretch SNDR row at 85 °C at each corner |
+
 ## Conversion
 
 | Figure | tt | ss | ff | Run |
@@ -72,6 +84,12 @@ Power-down draws 0.20 µA from vdda at ff with the clock running, stopped high a
 | Lowest common-mode loop phase margin | 84.38° (tt), 84.57° (ss), 84.87° (ff) | extracted core | ota_loop, R32 |
 | DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | ota, mdac_array, comparator, bias | signoff/mdac_core.toml, R32 |
 | Area | 20,196 µm² (ota), 39,352 µm² (mdac_array), 1,829 µm² (comparator), 2,210 µm² (bias) | layout | R32 |
+
+![Residue settling through the largest P step, ss, 1.7 V, −20 °C, 241 ns into the 0.05 % band (R37)](plots/residue_settling.png)
+
+![OTA differential loop gain in the T, H and P networks, ss, 1.7 V, 85 °C, the corner with the lowest margin of the three (R38)](plots/loop_gain.png)
+
+The loop-gain plot holds the three networks that carry a conversion. The lowest margin of the row, 67.46° at ss −20 °C, is in the network with Ch's switch open at the end of T (tx), which the plot leaves out.
 
 ![Layout of the MDAC core's leaves](plots/core_layout.png)
 
@@ -163,3 +181,5 @@ Distortion stays within the plan's 60 µV rms. The curvature and settling terms 
 - R18: the third train of `make rst-release` at ff, 2026-12-24, described in the README.
 - R19: `.ci/run` in a clean clone of commit 11f7c07, 2026-12-24, described in the README.
 - R20 to R32: described in the README (R20 the switch at the reference levels, R22 the OTA resize, R25 the model's noise at ff, R28 `make range-ends`, R31 `make model-long`, R32 the clean-clone CI run).
+- R37: `signoff sim signoff/wimbex.toml mdac_settle --corner ss --at temp=-20` with the waveform written, drawn by scripts/plot_settle.py: 240.662 ns, the figure of the deck without the waveform.
+- R38: `signoff sim -j 1 signoff/wimbex.toml ota_loop --corner ss --at temp=-20,85` with the loop gains written, drawn by scripts/plot_loop.py: the figures of the deck without them (T 87.05° and 86.97°, H 93.86° and 93.27°, P 88.03° and 88.30°, tx 67.46° and 68.93°).
