@@ -90,8 +90,8 @@ The runs:
 - R34: `signoff sim signoff/wimbex.toml adc_dc --corner tt` and `--corner ff` on commit aa04f68 with bypass=1 in adc_dc's decks, in two clean clones: 0.40 LSB, agreement 0 LSB and the codes of R32, β 1.78799 (tt) and 1.78690 (ff), 5 and 6 of 12 records different from R32 in their last decisions; 112 and 103 CPU minutes for the bench. The option was not taken.
 - R35: `signoff sim signoff/wimbex.toml model_sndr --corner tt` on commit aa04f68 without and with bypass=1 in the core decks: 59.805 and 59.756 dB (59.445 and 59.494 at 85 °C), 340 and 291 CPU seconds for both runs.
 - R36: train0 of R34 at tt run alone, with and without bypass=1, beside each other: 1,626 and 2,293 CPU seconds (208,429 and 209,564 time points); the run without it gave R32's four records.
-- R37: `signoff sim signoff/wimbex.toml mdac_settle --corner ss --at temp=-20` on commit c979c07 with the deck writing its P-step waveform: 240.662 ns, as without it (doc/plots/residue_settling.png).
-- R38: `signoff sim -j 1 signoff/wimbex.toml ota_loop --corner ss --at temp=-20,85` on commit c979c07 with the deck writing its loop gains: the figures of the deck without them (doc/plots/loop_gain.png).
+- R37: `signoff sim signoff/wimbex.toml mdac_settle --corner ss --at temp=-20` with the deck of commit f789640, which writes its P-step waveform: 240.662 ns, as without it (doc/plots/residue_settling.png).
+- R38: `signoff sim -j 1 signoff/wimbex.toml ota_loop --corner ss --at temp=-20,85` with the deck of commit f789640, which writes its loop gains: the figures of the deck without them (doc/plots/loop_gain.png).
 - R39: `signoff sim signoff/wimbex.toml flow --corner tt` and `logic --corner tt` on commit c979c07: setup slack 4.203 ns, hold slack 0.189 ns, no violation, in 2.5 CPU minutes (1 minute 48 s); logic.failures 0 and logic.unknowns 0 in about a second.
 
 ## Quick start
