@@ -100,10 +100,10 @@ On a fresh machine of the project's kind (ngspice 45 with d_cosim, Icarus Verilo
 
 ```
 make convert         # the whole macro at typical: estimation pair, eight DC inputs and the model's agreement
-make test            # decoder, spectrum, block-fit, model and sequencer tests
+make test            # pytest: decoder and its command line, spectrum, block fit, model, logic cases
 ```
 
-`make convert` runs adc_dc at tt: three whole-macro transients and the model's block runs at once, about 50 minutes on an idle machine, and prints the records, codes and β. `make test` takes under 10 s.
+`make convert` runs adc_dc at tt: three whole-macro transients and the model's block runs at once, about 50 minutes on an idle machine, and prints the records, codes and β. `make test` takes under 10 s. `make logic` runs the sequencer's sign-off bench and reset test in Icarus in about a second. The host decoder runs from the repository as `PYTHONPATH=host python3 -m wimbex_host FORCED0 FORCED1 VOLT:RECORD ...` (negative voltages as they are, such as -0.57:000010101100110), or as `python3 -m wimbex_host` after `pip install .`.
 
 `make signoff` runs the whole sign-off, `make bench BENCH=NAME CORNER=ss` one bench at one corner, `make layout` draws the MDAC core's leaves into build/gds, and `make tables` rewrites the gm/ID and delay tables in doc/tables from the kit. These run outside sign-off, each with its own configuration under benches/long:
 
@@ -118,7 +118,7 @@ make test            # decoder, spectrum, block-fit, model and sequencer tests
 | `make core-fold` | core_settle at ss −20 °C with the OTA's folding nodes and output-branch currents read through the largest P step |
 | `make model-long` | the model's INL and DNL from a 24,576-conversion ramp and its SNDR from −40 to 0 dBFS, from block runs at tt |
 
-`make plots` installs matplotlib (the plot extra of pyproject.toml), runs `make model-long` and draws the model's spectrum and linearity, the DC error plot from the last `make signoff` (or, without one, from adc_dc run at the three corners, about an hour) and the layout of the core.
+`make plots` installs matplotlib (the plot extra of pyproject.toml), runs `make model-long` and draws the model's spectrum and linearity, the DC error, the residue settling in P and the loop gains from the last `make signoff` (or, without one, from adc_dc run at the three corners, about an hour, and mdac_settle and ota_loop at ss, a few minutes) and the layout of the core.
 
 ## Sign-off
 
@@ -153,6 +153,9 @@ This machine has eight cores. signoff runs up to eight benches at once and each 
 | signoff/mdac_core.toml | about 1 minute | DRC, LVS, extraction, the planted fault and core_settle at ss |
 | planted fault comparator_pair_length | a few minutes | model_sndr at tt, ss and ff on a patched copy |
 | make range-ends, make model-long, make core-fold | about 80, 4 and 3 minutes (R28, R31, R30) | outside CI |
-| make test | under 10 s | pytest and the Icarus benches |
+| logic | about a second | the sequencer's bench and reset test in Icarus |
+| flow | 2.5 CPU minutes, under 2 minutes of wall time (R39) | the stock OpenROAD flow on the sequencer, at most two threads |
+| planted fault sequencer_phi1_rising_edge | about a second | the logic bench on a patched copy |
+| make test | under 10 s | pytest |
 
 The whole CI run took 104 minutes (6,210 s) in R32 against the 85 minutes that this build aimed at and the specification's 30, and stays listed in signoff/pending (ci_time). The new work adds about 25 CPU minutes on a quiet machine (nine sets of block runs, each about 165 s, and the model runs), and about 37 under CI's load, where the same runs took 215 to 280 s each. Most of the time is still adc_dc's nine whole-macro transients at a 1 ns step, which ran longer with the resized OTA and the heavier load. The levers measured outside CI are in doc/failures.md. Taken: stopping the clock between the wake-up and the settled conversions, a 2 ns step in offset_mc, a 4 ns step in the model's core transient (its fit within 0.005 mV of a 1 ns run) and ten noise points a decade (within 0.1 % of twenty). Not taken: xtrtol=7, which was taken in R13 and taken out because it moves the residues by millivolts at ff (R16), a step cap above 1 ns, at which the φ2 Schmitt trigger and the decision latch flip (R16), reltol=1e-3 and 3e-4, and method=gear.
