@@ -560,3 +560,31 @@ These came up in the model's block runs and were each checked by the run named.
      - model_sndr and model_sndr_hot (R32)
 
 Plan findings 3 and 7 are answered by the model's figures. For finding 3, T opens no switch on the summing node, so only the input kT/C (55.9 µV at tt, 65.2 µV at ff) is sampled before P1, and the T network's own noise (174 µV at ff) reaches only the first decision, which the redundancy absorbs. For finding 7, the residue map's curvature and settling terms are below their three-standard-error bounds at every corner, and the model's largest spur at −1 dBFS is 81 dB below the signal at ff (R25), about 30 µV rms against the 60 µV distortion budget.
+
+Found while building the logic bench and the flow
+-------------------------------------------------
+
+These came up while the sequencer's bench, reset test and flow were built, each checked by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 50
+     - The logic bench can't see the synchroniser on the reset release
+     - With core_n taken from en and rst_n directly, without the two release flops, the logic bench and the reset test both report 0 in Icarus, because a zero-delay simulation releases every register on the same edge either way.
+     - minor
+     - None in the bench. The two flops stay in the RTL, and the flow times the release as a removal check at the fast corner (the worst hold slack, 0.189 ns, is that check), which shows the released registers are timed but not that the flops are there.
+     - flow_hold row (R39); not covered by a simulation
+   * - 51
+     - pre falls one edge later than the plan counts after en rises
+     - The plan counts pre falling on the fourth rising edge after en rises. The sequencer counts four edges after the first edge that sees en and rst_n high, so when en rises between edges pre falls on the fifth.
+     - minor
+     - The sequencer is kept, since the extra period only lengthens the precharge. The datasheet's pin table gives the fifth edge, and the logic bench checks it after en and after rst_n.
+     - logic_bench row (R39)

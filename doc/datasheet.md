@@ -12,7 +12,7 @@ WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts �
 | clk | input | vddd | 1.6 MHz conversion clock; each half period at least 311.5 ns, so the amplify phase keeps its window |
 | en | input | vddd | low is power-down; a low pulse must be at least 2 ns wide |
 | rst_n | input | vddd | asynchronous reset of the sequencer to idle, with every signal switch open and the precharge on; start is ignored until pre falls on the fifth rising edge after the release, and a conversion should start at least ten periods after it; a low pulse must be at least 2 ns wide |
-| start | input | vddd | sampled on the rising clock edge; accepted when idle or on the edge that opens cycle 15, and not before pre falls four periods after en rises. A conversion meets the DC row only when it starts at least 5 µs after en rises. After the clock has been stopped with en high, four clock periods should run before start |
+| start | input | vddd | sampled on the rising clock edge; accepted when idle or on the edge that opens cycle 15, and not before pre falls, on the fifth rising edge after en rises. A conversion meets the DC row only when it starts at least 5 µs after en rises. After the clock has been stopped with en high, four clock periods should run before start |
 | cal, force_val | input | vddd | estimation conversion of the shorted input, with b1 forced to force_val |
 | bits[14:0] | output | vddd | raw decisions, bits[14] = b1, published with valid |
 | valid | output | vddd | high for one clock period on the edge that ends cycle 15 |
