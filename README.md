@@ -31,32 +31,32 @@ The MDAC core (the OTA, and the switch, capacitor and CMFB array), the comparato
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R32 |
-| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R32 |
-| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R32 |
-| power | ≤ 0.5 mW | 0.277 mW | tt | extracted core, comparator and bias | R32 |
-| powerdown_current | ≤ 2 µA | 0.203 µA | ff | schematic phase generator | R32 |
-| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R32 |
-| mdac_settling | ≤ 310 ns | 240.7 ns (−20 °C), 215.1 ns (85 °C) | ss | extracted core, schematic phase generator | R32 |
-| mdac_phase_margin | ≥ 60° | 67.46° (−20 °C), 68.93° (85 °C) | ss | extracted core | R32 |
-| ota_stability | ≥ 60° | 69.42° / 67.46° / 69.74° | tt / ss / ff | extracted core | R32 |
-| cmfb_stability | ≥ 60° | 84.38° / 84.57° / 84.87° | tt / ss / ff | extracted core | R32 |
-| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R32 |
-| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −35.2 mV, mean + 3σ = +27.5 mV | tt | extracted core and comparator | R32 |
-| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R32 |
-| phase_break_before_make | ≥ 0.5 ns | 0.863 / 1.177 / 0.668 ns | tt / ss / ff | schematic | R32 |
-| phase_amplify_window | ≥ 313 ns | 314.5 / 315.3 / 314.1 ns | tt / ss / ff | schematic | R32 |
-| phase_gap_phi2 | ≤ 2 ns | 1.041 / 1.498 / 0.841 ns | tt / ss / ff | schematic | R32 |
-| phase_comparator_to_phi2_fall | ≥ 10 ns | 25.53 / 33.64 / 19.41 ns | tt / ss / ff | schematic | R32 |
-| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R32 |
-| core_settling (mdac_core) | ≤ 310 ns | 245.3 ns (−20 °C), 217.4 ns (85 °C) | ss | every cell drawn | R32 |
-| model_sndr | ≥ 58.5 dB | 59.81 / 59.99 / 59.28 dB | tt / ss / ff | model, from extracted block runs | R32 |
-| model_sndr_hot (stretch) | ≥ 60 dB | unmet: 59.45 / 59.73 / 59.28 dB at 85 °C | tt / ss / ff | model, from extracted block runs | R32 |
-| model_agreement | ≤ 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model against the extracted core | R32 |
-| logic_bench, logic_reset | 0 | not wired into sign-off | tt | Icarus | pending |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, 0 | not built | tt | flow | pending |
+| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R40 |
+| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R40 |
+| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R40 |
+| power | ≤ 0.5 mW | 0.277 mW | tt | extracted core, comparator and bias | R40 |
+| powerdown_current | ≤ 2 µA | 0.203 µA | ff | schematic phase generator | R40 |
+| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R40 |
+| mdac_settling | ≤ 310 ns | 240.7 ns (−20 °C), 215.1 ns (85 °C) | ss | extracted core, schematic phase generator | R40 |
+| mdac_phase_margin | ≥ 60° | 67.46° (−20 °C), 68.93° (85 °C) | ss | extracted core | R40 |
+| ota_stability | ≥ 60° | 69.42° / 67.46° / 69.74° | tt / ss / ff | extracted core | R40 |
+| cmfb_stability | ≥ 60° | 84.38° / 84.57° / 84.87° | tt / ss / ff | extracted core | R40 |
+| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R40 |
+| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −35.2 mV, mean + 3σ = +27.5 mV | tt | extracted core and comparator | R40 |
+| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R40 |
+| phase_break_before_make | ≥ 0.5 ns | 0.863 / 1.177 / 0.668 ns | tt / ss / ff | schematic | R40 |
+| phase_amplify_window | ≥ 313 ns | 314.5 / 315.3 / 314.1 ns | tt / ss / ff | schematic | R40 |
+| phase_gap_phi2 | ≤ 2 ns | 1.041 / 1.498 / 0.841 ns | tt / ss / ff | schematic | R40 |
+| phase_comparator_to_phi2_fall | ≥ 10 ns | 25.53 / 33.64 / 19.41 ns | tt / ss / ff | schematic | R40 |
+| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R40 |
+| core_settling (mdac_core) | ≤ 310 ns | 245.3 ns (−20 °C), 217.4 ns (85 °C) | ss | every cell drawn | R40 |
+| model_sndr | ≥ 58.5 dB | 59.81 / 59.99 / 59.28 dB | tt / ss / ff | model, from extracted block runs | R40 |
+| model_sndr_hot (stretch) | ≥ 60 dB | unmet: 59.45 / 59.73 / 59.28 dB at 85 °C | tt / ss / ff | model, from extracted block runs | R40 |
+| model_agreement | ≤ 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model against the extracted core | R40 |
+| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | no corner | Icarus, sequencer and model | R40 |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 4.203 ns, 0.189 ns, 0 violations | the flow's slow and fast Liberty corners | OpenROAD flow, routed sequencer | R40 |
 
-In R32 the eight DC inputs gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 at tt, ss and ff against the ideal 25.6 to 981.3, so the errors left are those of rounding to whole codes; the largest unrounded error after the gain fit is 0.06, 0.06 and 0.09 LSB. β is 1.78831, 1.78979 and 1.78723. The model's eight codes equal the transistors' at every corner. The stretch row model_sndr_hot is printed and gates nothing: the model's noise is about twice the plan's budget (review finding 49, doc/datasheet.md). R13 ran two deck changes that were taken out afterwards (xtrtol=7, and rst_n held through the idle of the third train), and both are described in doc/failures.md.
+R40 gave every figure of R32 again, with the same 36 records of adc_dc. Both planted faults of the circuits, the layout fault and the logic fault were caught (bias_startup_gate, comparator_pair_length, cs_unit_on_cf and sequencer_phi1_rising_edge). In R40 the eight DC inputs gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 at tt, ss and ff against the ideal 25.6 to 981.3, so the errors left are those of rounding to whole codes; the largest unrounded error after the gain fit is 0.06, 0.06 and 0.09 LSB. β is 1.78831, 1.78979 and 1.78723. The model's eight codes equal the transistors' at every corner. The stretch row model_sndr_hot is printed and gates nothing: the model's noise is about twice the plan's budget (review finding 49, doc/datasheet.md). R13 ran two deck changes that were taken out afterwards (xtrtol=7, and rst_n held through the idle of the third train), and both are described in doc/failures.md.
 
 The runs:
 
@@ -93,6 +93,7 @@ The runs:
 - R37: `signoff sim signoff/wimbex.toml mdac_settle --corner ss --at temp=-20` with the deck of commit f789640, which writes its P-step waveform: 240.662 ns, as without it (doc/plots/residue_settling.png).
 - R38: `signoff sim -j 1 signoff/wimbex.toml ota_loop --corner ss --at temp=-20,85` with the deck of commit f789640, which writes its loop gains: the figures of the deck without them (doc/plots/loop_gain.png).
 - R39: `signoff sim signoff/wimbex.toml flow --corner tt` and `logic --corner tt` on commit c979c07: setup slack 4.203 ns, hold slack 0.189 ns, no violation, in 2.5 CPU minutes (1 minute 48 s); logic.failures 0 and logic.unknowns 0 in about a second.
+- R40: `.ci/run` in a clean clone of commit c93d8ec on 2026-12-24 with an empty HOME, in a folder beside the shared lock, in 112 minutes (6,695 s), exit 0, 814 CPU minutes (48,661 s user and 199 s system for .ci/run and its children). make test passed (99 pytest tests). signoff/mdac_core.toml and signoff/wimbex.toml both ended SIGNOFF PASS: every row met, the stretch row model_sndr_hot printed unmet (59.28 dB at ff 85 °C), and the three planted faults of wimbex caught in 338 s. The spec checks took 6,276 s. The later commits change documents only.
 
 ## Quick start
 
@@ -144,7 +145,7 @@ This machine has eight cores. signoff runs up to eight benches at once and each 
 
 | Bench | Time | Notes |
 |---|---|---|
-| adc_dc | about 99 minutes for the three corners at once in R32 (69 to 73 in R19, before the OTA resize and the model) | three transients a corner at trtol=1 and a 1 ns step, and one set of the model's block runs a corner (the same decks as model_sndr's, their CPU not printed by adc_dc) |
+| adc_dc | about 104 minutes for the three corners at once in R40 and 99 in R32 (69 to 73 in R19, before the OTA resize and the model) | three transients a corner at trtol=1 and a 1 ns step, and one set of the model's block runs a corner (the same decks as model_sndr's, their CPU not printed by adc_dc) |
 | model_sndr | 2 to 4 minutes a run, six runs (tt, ss and ff, each also at 85 °C) in R32 | block runs of 215 to 280 CPU seconds each under CI's load (165 s on a quieter machine, R25), the model's 4,136 conversions in about 2 s |
 | offset_mc | 29 minutes for the 30 samples at tt in R19 | about 1.5 CPU minutes a sample at a 2 ns step, 2.2 at 1 ns |
 | phase_order | 10 minutes for three corners in R19 | |
@@ -158,4 +159,4 @@ This machine has eight cores. signoff runs up to eight benches at once and each 
 | planted fault sequencer_phi1_rising_edge | about a second | the logic bench on a patched copy |
 | make test | under 10 s | pytest |
 
-The whole CI run took 104 minutes (6,210 s) in R32 against the 85 minutes that this build aimed at and the specification's 30, and stays listed in signoff/pending (ci_time). The new work adds about 25 CPU minutes on a quiet machine (nine sets of block runs, each about 165 s, and the model runs), and about 37 under CI's load, where the same runs took 215 to 280 s each. Most of the time is still adc_dc's nine whole-macro transients at a 1 ns step, which ran longer with the resized OTA and the heavier load. The levers measured outside CI are in doc/failures.md. Taken: stopping the clock between the wake-up and the settled conversions, a 2 ns step in offset_mc, a 4 ns step in the model's core transient (its fit within 0.005 mV of a 1 ns run) and ten noise points a decade (within 0.1 % of twenty). Not taken: xtrtol=7, which was taken in R13 and taken out because it moves the residues by millivolts at ff (R16), a step cap above 1 ns, at which the φ2 Schmitt trigger and the decision latch flip (R16), reltol=1e-3 and 3e-4, and method=gear.
+The whole CI run took 112 minutes (6,695 s) in R40 and 104 in R32, against the 85 minutes that this build aimed at and the specification's 30, and stays listed in signoff/pending (ci_time). R40 used 814 CPU minutes on eight cores, so the run is bound by CPU, not by the order of the benches. The logic bench and the flow added about 3 CPU minutes and the logic fault a second. Most of the time is still adc_dc's nine whole-macro transients at a 1 ns step, about 38 CPU minutes each on a quiet machine (R36) and 56 or more under CI's load. The levers measured outside CI are in doc/failures.md. Taken: stopping the clock between the wake-up and the settled conversions, a 2 ns step in offset_mc, a 4 ns step in the model's core transient (its fit within 0.005 mV of a 1 ns run) and ten noise points a decade (within 0.1 % of twenty). Not taken: xtrtol=7, which was taken in R13 and taken out because it moves the residues by millivolts at ff (R16), a step cap above 1 ns, at which the φ2 Schmitt trigger and the decision latch flip (R16), reltol=1e-3 and 3e-4, method=gear, and device bypass, which cut a train's CPU by 29 % but moved the last decisions of 5 and 6 of 12 records at tt and ff (R34, R36).

@@ -29,6 +29,37 @@ WIMBEX is a fully differential 10-bit cyclic ADC macro in SKY130 that converts �
 | Start-up | start at least 5 µs after en rises for a conversion that meets the DC row |
 | Sign-off corners | tt (1.8 V, 27 °C), ss (1.7 V, −20 °C, high resistance and capacitance) and ff (1.9 V, 85 °C, low), with settling and phase margin also at ss 85 °C and the stretch SNDR row at 85 °C at each corner |
 
+## Sign-off results
+
+Every row of the specification and of the project's configurations, from the clean-clone CI run R40, which repeated R32's figures. A Source of "model" is the real-number model with its parameters from block runs of the extracted leaves at the same corner, and its noise terms are estimates from .noise. The planted faults bias_startup_gate, comparator_pair_length, cs_unit_on_cf and sequencer_phi1_rising_edge were each caught in R40.
+
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R40 |
+| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R40 |
+| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R40 |
+| power | ≤ 0.5 mW | 0.277 mW | tt | extracted core, comparator and bias | R40 |
+| powerdown_current | ≤ 2 µA | 0.203 µA | ff | schematic phase generator | R40 |
+| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R40 |
+| mdac_settling | ≤ 310 ns | 240.7 ns (−20 °C), 215.1 ns (85 °C) | ss | extracted core, schematic phase generator | R40 |
+| mdac_phase_margin | ≥ 60° | 67.46° (−20 °C), 68.93° (85 °C) | ss | extracted core | R40 |
+| ota_stability | ≥ 60° | 69.42° / 67.46° / 69.74° | tt / ss / ff | extracted core | R40 |
+| cmfb_stability | ≥ 60° | 84.38° / 84.57° / 84.87° | tt / ss / ff | extracted core | R40 |
+| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R40 |
+| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −35.2 mV, mean + 3σ = +27.5 mV | tt | extracted core and comparator | R40 |
+| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R40 |
+| phase_break_before_make | ≥ 0.5 ns | 0.863 / 1.177 / 0.668 ns | tt / ss / ff | schematic | R40 |
+| phase_amplify_window | ≥ 313 ns | 314.5 / 315.3 / 314.1 ns | tt / ss / ff | schematic | R40 |
+| phase_gap_phi2 | ≤ 2 ns | 1.041 / 1.498 / 0.841 ns | tt / ss / ff | schematic | R40 |
+| phase_comparator_to_phi2_fall | ≥ 10 ns | 25.53 / 33.64 / 19.41 ns | tt / ss / ff | schematic | R40 |
+| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R40 |
+| core_settling (mdac_core) | ≤ 310 ns | 245.3 ns (−20 °C), 217.4 ns (85 °C) | ss | every cell drawn | R40 |
+| model_sndr | ≥ 58.5 dB | 59.81 / 59.99 / 59.28 dB | tt / ss / ff | model, from extracted block runs | R40 |
+| model_sndr_hot (stretch) | ≥ 60 dB | unmet: 59.45 / 59.73 / 59.28 dB at 85 °C | tt / ss / ff | model, from extracted block runs | R40 |
+| model_agreement | ≤ 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model against the extracted core | R40 |
+| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | no corner | Icarus, sequencer and model | R40 |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 4.203 ns, 0.189 ns, 0 violations | the flow's slow and fast Liberty corners | OpenROAD flow, routed sequencer | R40 |
+
 ## Conversion
 
 | Figure | tt | ss | ff | Run |
@@ -180,6 +211,6 @@ Distortion stays within the plan's 60 µV rms. The curvature and settling terms 
 - R17: `make dc-mismatch` on 2026-12-24, on the decks of commit 7197017.
 - R18: the third train of `make rst-release` at ff, 2026-12-24, described in the README.
 - R19: `.ci/run` in a clean clone of commit 11f7c07, 2026-12-24, described in the README.
-- R20 to R32: described in the README (R20 the switch at the reference levels, R22 the OTA resize, R25 the model's noise at ff, R28 `make range-ends`, R31 `make model-long`, R32 the clean-clone CI run).
+- R20 to R40: described in the README (R20 the switch at the reference levels, R22 the OTA resize, R25 the model's noise at ff, R28 `make range-ends`, R31 `make model-long`, R32 and R40 the clean-clone CI runs, R33 to R36 the device-bypass trials, R39 the flow and logic benches).
 - R37: `signoff sim signoff/wimbex.toml mdac_settle --corner ss --at temp=-20` with the waveform written, drawn by scripts/plot_settle.py: 240.662 ns, the figure of the deck without the waveform.
 - R38: `signoff sim -j 1 signoff/wimbex.toml ota_loop --corner ss --at temp=-20,85` with the loop gains written, drawn by scripts/plot_loop.py: the figures of the deck without them (T 87.05° and 86.97°, H 93.86° and 93.27°, P 88.03° and 88.30°, tx 67.46° and 68.93°).
