@@ -207,3 +207,8 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 - Failure: the sequencer's outputs stayed at x in the first model runs.
 - Cause: rst_n set to 0 in its declaration makes no edge, so the asynchronous resets never fired.
 - Fix: en and rst_n start at x and are driven to 0 at 10 ns.
+
+## Waveform written from a slice of the transient
+- Failure: the first settling plot's data held the residue beside the wrong times, with rows of garbage after the P step, and `set wr_singlescale` refused the vectors as of different lengths (a scratch copy of mdac_settle, R37).
+- Cause: a slice of a transient vector keeps the plot's whole time scale, so wrdata pairs it with the full time column.
+- Fix: the deck copies the window into a plot of its own (setplot new) with its time as the scale (setscale) before wrdata. Its printed figures are unchanged.
