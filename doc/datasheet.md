@@ -118,9 +118,9 @@ Power-down draws 0.20 µA from vdda at ff with the clock running, stopped high a
 
 ![Residue settling through the largest P step, ss, 1.7 V, −20 °C, 241 ns into the 0.05 % band (R37)](plots/residue_settling.png)
 
-![OTA differential loop gain in the T, H and P networks, ss, 1.7 V, 85 °C, the corner with the lowest margin of the three (R38)](plots/loop_gain.png)
+![OTA differential loop gain in the T, H and P networks at ff, 1.9 V, 85 °C, the corner with the lowest margin of the three in R40 (83.7°), drawn by make plots from that run](plots/loop_gain.png)
 
-The loop-gain plot holds the three networks that carry a conversion. The lowest margin of the row, 67.46° at ss −20 °C, is in the network with Ch's switch open at the end of T (tx), which the plot leaves out.
+The loop-gain plot holds the three networks that carry a conversion. The lowest margin of the row, 67.46° at ss −20 °C, is in the network with Ch's switch open at the end of T (tx), which the plot leaves out. `make plots` on a clean clone after R40 redrew every plot of this datasheet from that run and `make model-long` in 199 s. Each came out byte for byte as committed, except the loop gain, which R38 had drawn at ss 85 °C because that run held no ff corner.
 
 ![Layout of the MDAC core's leaves](plots/core_layout.png)
 
