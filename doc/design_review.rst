@@ -588,3 +588,55 @@ These came up while the sequencer's bench, reset test and flow were built, each 
      - minor
      - The sequencer is kept, since the extra period only lengthens the precharge. The datasheet's pin table gives the fifth edge, and the logic bench checks it after en and after rst_n.
      - logic_bench row (R39)
+
+Review of the plan for a rebuilt phase generator
+------------------------------------------------
+
+The CI time is held by the whole-macro transients at a 1 ns step, which two bistable elements of the phase generator set (doc/failures.md, "Coarse steps traced to two bistable elements"), and by its 786 transistors. A plan for its rebuild was written on paper, with no simulation: 346 transistors of the kit's regular devices and no resistor or capacitor, delays from long NMOS pull-downs, φ2 ended by a done signal that the comparator gives when one of its sense nodes falls (a four-transistor NAND on vdda, so the comparator is redrawn), with φ2 held by NOR(done, pre) after the early φ2 falls, and every latch replaced by a gated SR store whose set and clear inputs are clamped high while it is closed. The row phase_comparator_to_phi2_fall would be replaced by rows that measure the hazard itself (the latched decision before Cs and Cf join the output, and no decision against the input's sign from 1 mV). A reviewer given only the specification, the plan of the macro and this change read it with short single-gate runs on the kit (an L 2 NMOS current at six corners, a slow-fall inverter into its real load, one gated store at step caps of 0.5, 4 and 16 ns, where it held within 1.2 mV while its input toggled). Nothing of the plan is built, so the tests named below are to come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 52
+     - Only done or pre can clear the φ2 hold, so φ2 could start again in φ1
+     - If pre fell, or done dipped, while c1 is high, the hold rises and c2 follows about 0.2 ns later: c1 and c2 overlap and the comparator fires on an output that Cs and Cf have just kicked. In this macro pre falls only at a rising clock edge, from the sequencer's register, before the early φ2 falls, so the case needs a glitch on done.
+     - moderate
+     - Hold with NOR3(done, pre, p2_n) (2 more transistors), which keeps the hold off until the clock falls.
+     - phase_order with pre released at the p1 rise and in mid-φ1, and a 0.2 ns glitch on done
+   * - 53
+     - The plan's delays miss the slowest corner
+     - At vgs = vddd the L 2 NMOS gives 37 to 112 µA/µm over the corners, not the 21 to 25 of the plan's 1.2 V point, and a stage takes 0.255 ns at ss 85 °C against 0.183 ns at ss −20 °C, which puts the φ2 gap at about 1.7 to 1.85 ns against the 2 ns row there.
+     - moderate
+     - Estimate ss 85 °C and ff −20 °C too, and size the late φ1 stage for a gap of at most 1.5 ns.
+     - phase_gap_phi2 at ss 85 °C and ff −20 °C
+   * - 54
+     - Slow nodes drive NOR gates and store gates, not single inverters
+     - Loaded by the NOR that drives c1, an L 2 stage's fall goes from 0.16 to 0.54 ns at tt and its 80 to 20 % ramp from 0.15 to 0.72 ns (1.36 ns at ss 85 °C), a slow edge into a store's open input.
+     - moderate
+     - Size each slow stage into its real load, or buffer a1 and the late φ2 with a minimum inverter (2 transistors each).
+     - delay-table rows with the real loads; the store bench driven by the real node
+   * - 55
+     - The decision store's set gate is not the multiplexer's function
+     - With force low, fval high and q low the store takes 1 where mux2_1 gives 0. The sequencer raises fval only with force, so no conversion meets it today.
+     - minor
+     - Take fval·force in the set gate (2 transistors).
+     - a conversion with cal low and force_val high, whose codes equal those with force_val low
+   * - 56
+     - Reset does not clear an open store at once
+     - With rst_n low at 40 ns and the store open with D = 1, Q stayed at 1.80 V until the store closed at 120 ns, where dlrtp_1 clears at once. No phase-gated switch closes because of it, but a store whose output is not gated by a phase could follow D through reset for up to 312 ns.
+     - minor
+     - Take reset into the set gate of every store whose output is not gated by a phase, and correct the plan's claim that the function is unchanged.
+     - rst_latch and rst_latch_high with reset in mid-φ1 and mid-φ2; adc_pd
+   * - 57
+     - The budget does not hold the fixes
+     - 346 transistors recount correctly; findings 52 and 55 bring it to 350, so the buffers of 54 or a later decision tap (8) need the listed savings (one-hot clearing of the φ2 enable stores, 6, and cfo taken from cso, 2).
+     - minor
+     - Take the savings in the first build and count the transistors in the netlist.
+     - a count of the phase generator's devices in the bench that holds it
