@@ -55,11 +55,12 @@ clean:
 # the three corners takes about an hour); the model plots read `make model-long`.
 SIGNOFF_RUN := $(BUILD)/signoff/wimbex
 DC_RUNS := $(if $(wildcard $(SIGNOFF_RUN)/spec/adc_dc),$(SIGNOFF_RUN)/spec,$(BUILD)/dc_runs/spec)
-SETTLE_RUN := $(if $(wildcard $(SIGNOFF_RUN)/spec/mdac_settle/ss_temp_-20*/residue_p.txt),$(SIGNOFF_RUN),$(BUILD)/settle_run)
-LOOP_RUN := $(if $(wildcard $(SIGNOFF_RUN)/spec/ota_loop/*/loop_t.txt),$(SIGNOFF_RUN),$(BUILD)/loop_run)
-
-SETTLE_FILE := $(or $(firstword $(wildcard $(SIGNOFF_RUN)/spec/mdac_settle/ss_temp_-20*/residue_p.txt)),$(BUILD)/settle_run/spec/mdac_settle/ss_temp_-20.0/residue_p.txt)
-LOOP_FILE := $(or $(firstword $(wildcard $(SIGNOFF_RUN)/spec/ota_loop/*/loop_t.txt)),$(BUILD)/loop_run/spec/ota_loop/ss_temp_85.0/loop_t.txt)
+SETTLE_SIGNED := $(firstword $(wildcard $(SIGNOFF_RUN)/spec/mdac_settle/ss_temp_-20*/residue_p.txt))
+LOOP_SIGNED := $(firstword $(wildcard $(SIGNOFF_RUN)/spec/ota_loop/*/loop_t.txt))
+SETTLE_RUN := $(if $(SETTLE_SIGNED),$(SIGNOFF_RUN),$(BUILD)/settle_run)
+LOOP_RUN := $(if $(LOOP_SIGNED),$(SIGNOFF_RUN),$(BUILD)/loop_run)
+SETTLE_FILE := $(or $(SETTLE_SIGNED),$(BUILD)/settle_run/spec/mdac_settle/ss_temp_-20.0/residue_p.txt)
+LOOP_FILE := $(or $(LOOP_SIGNED),$(BUILD)/loop_run/spec/ota_loop/ss_temp_85.0/loop_t.txt)
 
 plots: model-long $(DC_RUNS)/adc_dc $(SETTLE_FILE) $(LOOP_FILE) | layout
 	$(PYTHON) -m pip install -q ".[plot]"

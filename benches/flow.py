@@ -61,8 +61,9 @@ def main():
     sdc = work / "results" / LOCATION / "6_final.sdc"
     if not sdc.is_file():
         sys.exit(f"flow: no {sdc}")
+    constraints = sdc.read_text()
     for line in ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500"):
-        if line not in sdc.read_text():
+        if line not in constraints:
             sys.exit(f"flow: '{line}' missing from {sdc}")
 
     # FIGURES

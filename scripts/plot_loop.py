@@ -10,9 +10,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from run_corner import caption  # noqa: E402
+
 NETWORKS = [("t", "T"), ("h", "H"), ("p", "P")]
 FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+)$")
-RUN_LINE = re.compile(r"^\* run at \S+, ([-\d.]+) V, ([-\d.]+) C")
 
 
 def network_figures(path):
@@ -70,12 +71,6 @@ def main():
             raise SystemExit(f"no ota_loop/{args.case} with loop gains under {args.run}")
         case = chosen[0]
     networks = read_case(case)
-    with open(os.path.join(case, "run.sp")) as handle:
-        match = RUN_LINE.match(handle.readline())
-    if not match:
-        raise SystemExit(f"{case}/run.sp does not open with the corner line")
-    corner = os.path.basename(case).split("_temp_")[0]
-    supply, temperature = match.group(1), f"{float(match.group(2)):g}"
 
     # PLOT
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5, 4.4), dpi=100)
@@ -104,8 +99,7 @@ def main():
     for axes in (upper, lower):
         axes.grid(True, linewidth=0.3)
 
-    figure.text(0.01, 0.01, f"{corner}, {supply} V, {temperature} °C: signoff sim signoff/wimbex.toml ota_loop "
-                f"--corner {corner} --at temp={temperature}", fontsize=6.5, color="0.3")
+    caption(figure, case, "ota_loop")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(args.out)
 

@@ -10,9 +10,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from run_corner import caption  # noqa: E402
+
 BAND = 0.0005  # the specification's settling band, a fraction of the final value
 FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+)$")
-RUN_LINE = re.compile(r"^\* run at \S+, ([-\d.]+) V, ([-\d.]+) C")
 
 
 def figures(path):
@@ -57,12 +58,6 @@ def main():
     for name in ("settle_ns", "p1_residue_v"):
         if name not in values:
             raise SystemExit(f"{case}/run.log prints no {name}")
-    with open(os.path.join(case, "run.sp")) as handle:
-        match = RUN_LINE.match(handle.readline())
-    if not match:
-        raise SystemExit(f"{case}/run.sp does not open with the corner line")
-    corner = os.path.basename(case).split("_temp_")[0]
-    supply, temperature = match.group(1), float(match.group(2))
 
     times, residues = waveform(os.path.join(case, "residue_p.txt"))
     final, settle = values["p1_residue_v"], values["settle_ns"]
@@ -89,9 +84,7 @@ def main():
     lower.text(settle, 30, f" {settle:.0f} ns", color="C3", fontsize=8, va="center")
     lower.set_xlim(times[0], times[-1])
 
-    temp_text = f"{temperature:g}"
-    figure.text(0.01, 0.01, f"{corner}, {supply} V, {temp_text} °C: signoff sim signoff/wimbex.toml mdac_settle "
-                f"--corner {corner} --at temp={temp_text}", fontsize=6.5, color="0.3")
+    caption(figure, case, "mdac_settle")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(args.out)
 
