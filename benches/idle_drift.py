@@ -5,6 +5,7 @@ import subprocess
 import sys
 
 from adc_dc import CYCLES, PERIOD_NS, ROOT, STEP_NS, build_sequencer, deck, edge, pwl, simulate, steps
+from model_blocks import STDCELLS
 from wimbex_host import FULL_SCALE_V, LSB_V, code, reconstruct
 
 INPUT_V = 0.55
@@ -94,6 +95,7 @@ def leak_deck(level, vddd, header, netlist):
     return f"""* wimbex idle_drift leakage with the clock stopped {level}
 .include {header}
 .include {netlist}
+.include {STDCELLS}
 .include {ROOT}/cells/mdac_core.spice
 
 * SUPPLIES AND REFERENCES

@@ -8,6 +8,9 @@ import sys
 import numpy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# The drivers of the core and comparator decks are kit cells, which the phase generator's netlist no longer brings.
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import make_core_benches as core  # noqa: E402
@@ -123,7 +126,8 @@ def expect(found, keys, tag, where):
 # CORE DECKS
 def core_lines(title, header, netlist, inputs, cycles, stop):
     lines = core.fixture(title, 0.0, includes=(f".include {header}", f".include {netlist}",
-                                               f".include {ROOT}/cells/mdac_core.spice"), inputs=inputs)
+                                               f".include {STDCELLS}", f".include {ROOT}/cells/mdac_core.spice"),
+                         inputs=inputs)
     lines[1] = "* Written by benches/model_blocks.py for the corner of its run."
     return lines + core.drivers(core.intervals(cycles), stop) + [""]
 
@@ -334,7 +338,7 @@ def comparator_deck(header, netlist):
     edge = CMP_EDGE_NS - core.DRIVER_DELAY
     lines = ["wimbex comparator threshold and input-pair integration for the model",
              "* Written by benches/model_blocks.py for the corner of its run.",
-             f".include {header}", f".include {netlist}", "",
+             f".include {header}", f".include {netlist}", f".include {STDCELLS}", "",
              "* SUPPLIES", "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Vss vss 0 0",
              "Vcm_src cm_src 0 0.9", "Rcm cm_src vcm 50", "Ccm vcm 0 100n", "",
              "* INPUT THROUGH THE OTA OUTPUT STAND-IN OF THE COMPARATOR BENCH",

@@ -22,8 +22,29 @@ WIDTH = 10.0
 VDS = 0.6
 DELAY_CELLS = ["inv_1", "inv_4", "buf_2", "buf_8", "clkdlybuf4s50_1", "clkdlybuf4s25_1", "dlymetal6s6s_1"]
 
+# Own gates of the phase generator. Long-L nfets are slowest at ss 85 C and fastest at ff -20 C, so their rows
+# also cover those two points.
+OWN_CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.7, -20), "ff": ("ff", 1.9, 85),
+               "ss_85": ("ss", 1.7, 85), "ff_-20": ("ff", 1.9, -20)}
+# name: (nfet width, nfet length, nfets in series, pfet width, load)
+# A slow-fall stage has a minimum pfet and a long nfet stack, and its load is the inverter that buffers it.
+OWN_GATES = {
+    "inv_n0.65_p2": (0.65, 0.15, 1, 2.0, "30f"),
+    "inv_n1.3_p2.6": (1.3, 0.15, 1, 2.6, "45f"),
+    "inv_n3_p7": (3.0, 0.15, 1, 7.0, "80f"),
+    "inv_n4_p7": (4.0, 0.15, 1, 7.0, "90f"),
+    "slow_l5.5x2": (0.42, 5.5, 2, 0.42, "inv_n1.5_p3"),
+    "slow_l6": (0.42, 6.0, 1, 0.42, "inv_n1.5_p3"),
+    "slow_l8": (0.42, 8.0, 1, 0.42, "inv_n0.65_p1.3"),
+    "slow_l8x3": (0.42, 8.0, 3, 0.42, "inv_n0.65_p1.3"),
+    "slow_l8x2": (0.42, 8.0, 2, 0.42, "inv_n1_p2"),
+}
+
 
 def run_deck(text, folder):
+    # The kit's own start-up sets the hsa compatibility mode, and a deck run without it is not the kit's model.
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\n")
     path = os.path.join(folder, "deck.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -103,6 +124,50 @@ echo "row $&tdrise $&tdfall"
     raise RuntimeError(f"no delay for {cell} at {corner}")
 
 
+def mos(name, kind, drain, gate, source, width, length):
+    body = "0" if kind == "n" else "vdd"
+    area, perimeter = width * 0.29, 2 * width + 0.58
+    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}fet_01v8 w={width} l={length} "
+            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+
+
+def own_rows(corner, gate, folder):
+    process, vdd, temp = OWN_CORNERS[corner]
+    n_width, n_length, stack, p_width, load = OWN_GATES[gate]
+    devices = [mos("p", "p", "y", "a", "vdd", p_width, 0.15)]
+    node = "y"
+    for index in range(stack):
+        below = "0" if index == stack - 1 else f"s{index}"
+        devices.append(mos(f"n{index}", "n", node, "a", below, n_width, n_length))
+        node = below
+    if load.startswith("inv"):
+        load_n, load_p = (float(part[1:]) for part in load.split("_")[1:])
+        devices += [mos("ln", "n", "z", "y", "0", load_n, 0.15), mos("lp", "p", "z", "y", "vdd", load_p, 0.15), "cz z 0 10f"]
+    else:
+        devices.append(f"cl y 0 {load}")
+    body = "\n".join(devices)
+    deck = f"""* delay of {gate} into {load}
+.lib "{LIB}" {process}
+.temp {temp}
+vdd vdd 0 {vdd}
+va a 0 pulse(0 {vdd} 1n 100p 100p 60n 120n)
+{body}
+.control
+set num_threads=1
+tran 5p 125n
+meas tran tdrise trig v(a) val={vdd/2} rise=1 targ v(y) val={vdd/2} cross=1
+meas tran tdfall trig v(a) val={vdd/2} fall=1 targ v(y) val={vdd/2} cross=2
+echo "row $&tdrise $&tdfall"
+.endc
+.end
+"""
+    for line in run_deck(deck, folder).splitlines():
+        if line.startswith("row "):
+            rise, fall = (float(value) for value in line.split()[1:])
+            return {"corner": corner, "cell": gate, "load": load, "delay_a_rise_ns": rise * 1e9, "delay_a_fall_ns": fall * 1e9}
+    raise RuntimeError(f"no delay for {gate} at {corner}")
+
+
 def in_folder(function, *args):
     with tempfile.TemporaryDirectory() as folder:
         return function(*args, folder)
@@ -129,6 +194,7 @@ def main():
     with multiprocessing.Pool(args.jobs) as pool:
         gmid = [row for rows in pool.starmap(in_folder, [(gmid_rows, *sweep) for sweep in sweeps]) for row in rows]
         delays = pool.starmap(in_folder, [(delay_rows, corner, cell) for corner in CORNERS for cell in DELAY_CELLS])
+        delays += pool.starmap(in_folder, [(own_rows, corner, gate) for corner in OWN_CORNERS for gate in OWN_GATES])
     write(os.path.join(args.out, "gmid.csv"), gmid, header)
     write(os.path.join(args.out, "delay.csv"), delays, header)
 

@@ -145,7 +145,7 @@ The loop-gain plot holds the three networks that carry a conversion. The lowest 
 | Phase generator | comparator clock to the late fall of φ2 | 19.48 ns (ff), 33.76 ns (ss); 20.07 ns at worst at the crossings | phase_order, R10 and R11 |
 | Phase generator | gap before φ2 | 0.841 ns (ff), 1.498 ns (ss) | phase_order, R10 |
 | Phase generator | crossings of the squared φ2 under a 30 mV disturbance on vddd | 1 at every corner and crossing | phase_order, R10 and R11 |
-| Phase generator | size | 786 transistors: 101 library cells (780), with the 8 enable latches and the decision latch as resettable latches (dlrtp_1), and a six-transistor Schmitt trigger, with one res_high_po and one MIM capacitor | cells/phasegen.spice, counted from the kit's cell netlists |
+| Phase generator | size | 342 transistors (nfet_01v8 and pfet_01v8), no library cell, resistor or capacitor: nine gated SR stores (8 enable stores of 17 and the decision store with its force gate, 163), 119 in the switch gates, 21 in the late fall of φ2 and 39 in the clock, reset, early φ2, non-overlap, comparator clock and phase drivers | cells/phasegen.spice, counted from its device lines |
 
 The comparator, switch and bias figures marked as development runs predate the drawn core and come from single `signoff sim` runs on the schematic. The OTA's figures are from the resize of R22, extracted unless marked. The phase_order figures at tt did not finish in R10. In R19 they are 0.863 ns break before make, 314.5 ns amplify window, 1.041 ns gap and 25.53 ns from the comparator clock to the late fall.
 

@@ -35,23 +35,25 @@ Cycle n starts on the clock's rising edge. φ1 follows clock high and φ2 clock 
 
 Idle is the OTA reset in both phases with the common-mode refresh running. A start seen on the edge that opens cycle 15 makes cycle 0 follow directly, so conversions repeat every 16 clocks (100 kS/s at 1.6 MHz).
 
-The phase generator makes early and late versions of both phases:
+The phase generator makes early and late versions of both phases. It is built from 342 transistors of the kit (nfet_01v8 and pfet_01v8), with no resistor or capacitor on the phase path. Its delays are slow-fall inverters, a long NMOS (L 5.5 to 8, stacked two or three deep) pulling a node down against a minimum PMOS, each followed by a logic-size inverter. A slow stage delays only its falling output, so the other edge passes in one gate delay. The edges below are at tt (R41).
 
-- P2E, the early φ2, falls about 4.5 ns after the rising clock edge (ten delay cells at tt). Ch's top-plate switch to vcm opens on it, so Ch samples the residue first. The delay moves the end of P, not its start, and gives the amplify window its margin of at least 313 ns at every corner.
-- The comparator clock rises about 1.3 ns after P2E has fallen. The comparator therefore fires while Cs and Cf still close the loop and after Ch has been isolated, so its kickback is not sampled onto Ch.
-- P2 falls at least 10 ns after the comparator clock rises, and φ1 rises a non-overlap gap later. Cs moves from the reference onto the output at the start of H only after the comparator has decided. The φ1 phases that follow (S, H and the OTA reset) are shortened by the same amount. The delay is a res_high_po and MIM RC behind an inverter. A Schmitt trigger reads the ramp, so the late edge is fast, switches once under supply noise on the ramp and does not depend on the simulator's time step.
-- The decision latch opens one delay cell after φ1, so the reference select moves only after the top plates have left the summing node.
-- P1E falls shortly after the falling clock edge and P1 about 0.5 ns later, so the top plates of Cs and Cf are opened before their bottom plates (bottom-plate sampling). φ2 rises less than 2 ns after P1 falls. Of two switches on one node, the one that opens does so at least 0.5 ns before the other closes.
+- P2E, the early φ2, falls about 4.7 ns after the rising clock edge, one slow stage on the clock pin. Ch's top-plate switch to vcm opens on it, so Ch samples the residue first. The delay moves the end of P, not its start, and gives the amplify window its margin of at least 313 ns at every corner.
+- The comparator clock rises about 1.2 ns after P2E has fallen, from the first stage of the late-fall chain. The comparator therefore fires while Cs and Cf still close the loop and after Ch has been isolated, so its kickback is not sampled onto Ch. pre gates the comparator clock. It falls only 0.3 ns after a rising edge, while the chain's first stage is still low, so it can't start a short comparator clock.
+- P2 falls about 18 ns after the comparator clock rises (13.7 ns at ff −20 °C, 25.4 ns at ss 85 °C) and φ1 rises a non-overlap gap later. The delay is three slow stages behind P2E, and P2 is the OR of P2E and the chain's last node, so a rising P2E ends the delay at once. Cs moves from the reference onto the output at the start of H only after the comparator has decided. The last slow stage has the shortest ramp of the chain, so that supply noise on the ramp does not chop φ2 (phase_phi2_single_edge).
+- P1E falls shortly after the falling clock edge and P1 about 0.1 ns later, and the bottom-plate switches open about 0.5 ns after the top plates (bottom-plate sampling). φ2 rises less than 2 ns after P1 falls. Each phase starts one slow stage after the p-gate line of the other one has risen, so of two switches on one node, the one that opens does so at least 0.5 ns before the other closes.
+- One gate for each switch drives its p-gate line and an inverter from it the n-gate line, so the p-gate line leads by one stage. The edges into the tgate loads are 0.13 to 0.32 ns at tt.
 
-The decision passes a latch that is transparent only while φ1 is high, through a force multiplexer that substitutes force_val for b1 in estimation. The latch output steers the Cs reference switches and is what the sequencer records.
+The decision passes a store that is open only while φ1 is high, and its set gate takes force_val instead of the comparator in the forced cycle of estimation. The store output steers the Cs reference switches and is what the sequencer records.
+
+Every store (the eight enable stores and the decision store) is a gated SR latch. While a store is closed, a conducting PMOS holds both its set and clear nodes at vddd, so an input that moves can't reach the loop, and nothing in the loop moves in the same solve. The stores therefore hold at a coarse time step, where the library latches of the earlier build flipped inside one Newton solve (doc/failures.md, "Coarse steps traced to two bistable elements"). store_step closes a store and the decision store while their inputs toggle and counts their state changes at step caps of 0.1, 1, 4 and 16 ns. Reset acts on each store's output gate, so it also clears a store that is open with its input high.
 
 ## Retiming of the mode enables
 
-The sequencer updates the φ2 enables on the rising edge and the φ1 enables on the falling edge. Inside the phase generator the φ2 enables pass a latch open while φ1 is high, and the φ1 enables a latch open while φ2 is high. Launching the φ1 enables from the falling edge keeps them still while φ2 closes late, some tens of nanoseconds after the rising edge. The T-held connection of the top plates to the summing node is driven from the φ1 latch output directly, so it stays closed without a glitch from the φ2 of cycle 0 into the φ1 of cycle 1.
+The sequencer updates the φ2 enables on the rising edge and the φ1 enables on the falling edge. Inside the phase generator the φ2 enables pass a store open while c1 is high, and the φ1 enables a store open while c2 is high. Launching the φ1 enables from the falling edge keeps them still while φ2 closes late, some tens of nanoseconds after the rising edge. The T-held connection of the top plates to the summing node is driven from the φ1 store output directly, so it stays closed without a glitch from the φ2 of cycle 0 into the φ1 of cycle 1.
 
 ## Power-down and wake-up
 
-With en low the bias stops every current, the OTA's bias gates go to their off rails, the comparator clock is held low and every signal switch is open: every latch of the phase generator (the eight enable latches and the decision latch) is a resettable latch cleared while en or rst_n is low, straight from the pins, so the switches open without a clock edge and without the sequencer, and the power-up operating point has no path from the reference pins through the array. The sequencer is held in reset with pre high. While pre is high, static switches hold the OTA outputs and both plates of every CMFB capacitor at vcm and at the CMFB reference. pre stays high for at least four clock periods and falls on the fifth rising edge after en rises, and start is ignored until it falls. en and rst_n reach the sequencer's wake-up flops through one reset net, their AND, because synthesis maps an asynchronous reset from a single signal. A conversion started 5 µs after en rises meets the DC row at every corner on the extracted core (R19).
+With en low the bias stops every current, the OTA's bias gates go to their off rails, the comparator clock is held low and every signal switch is open: every store of the phase generator (the eight enable stores and the decision store) is cleared while en or rst_n is low, straight from the pins, so the switches open without a clock edge and without the sequencer, and the power-up operating point has no path from the reference pins through the array. The sequencer is held in reset with pre high. While pre is high, static switches hold the OTA outputs and both plates of every CMFB capacitor at vcm and at the CMFB reference. pre stays high for at least four clock periods and falls on the fifth rising edge after en rises, and start is ignored until it falls. en and rst_n reach the sequencer's wake-up flops through one reset net, their AND, because synthesis maps an asynchronous reset from a single signal. A conversion started 5 µs after en rises meets the DC row at every corner on the extracted core (R19).
 
 rst_n low with en high opens every signal switch in the same way, holds the sequencer idle and raises pre, because the OTA runs open loop while every switch is open and the CMFB charge is left wherever the open switches put it. pre falls on the fifth rising edge after the release, as after en, and start is ignored until then. A conversion should start at least ten periods after the release, so that the common-mode loop has refreshed for four periods after the precharge (`make rst-release`). With rst_n held low through a stopped clock at ff and released ten and a half periods before the edge that takes start, the four conversions after the release gave the records of the same train without the reset (R18).
 
