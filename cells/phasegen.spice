@@ -25,8 +25,10 @@ Xrise_late_p rise_late rise_slow vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad
 * NON-OVERLAP
 * Each phase starts a slow-fall stage after the p-gate line of the other one has risen, so the break
 * before make is counted from the switch lines themselves.
-* phi1 to phi2, into the p2e gate, slow_l6: fall 1.1 ns (tt), 0.74 (ff -20 C) to 1.5 (ss 85 C)
-Xp1_late_n p1_late c1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* phi1 to phi2, into the p2e gate. L 5.5 keeps the phi2 gap under 2 ns at ss 85 C with 0.5 ns break before
+* make at ff -20 C, where L 6 gave 2.02 ns and L 5 0.49 ns.
+* slow_l5.5: fall 0.97 ns (tt), 0.69 (ff -20 C) to 1.4 (ss 85 C)
+Xp1_late_n p1_late c1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xp1_late_p p1_late c1_b vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tail chain and htv_b, about 10 fF
 Xp2e_p1 p2e_s1 rise_late vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -16,16 +16,16 @@ SETTLE_HOLD = 3000.0
 
 # EDGE TIMES
 # Switch-control edges at the driver outputs, in ns after the clock's rising (R) or falling (F) edge at the pin,
-# typed in from phase_order at tt (R41, `signoff sim signoff/wimbex.toml phase_order --corner tt`, transistor
+# typed in from phase_order at tt (R46, `signoff sim signoff/wimbex.toml phase_order --corner tt`, transistor
 # phase generator): cso for "p1", stv for "p1e", con for "p2", htv for "p2e". A control that follows phi1 rises on
 # "p1" after R and falls after F; "p1e" is the early phi1 of the top plates, "p2e" the phi2 of Ch's top plate,
 # which opens early at the end of P.
 EDGES = {
     "p1": (26.21, 1.30),
     "p1e": (25.97, 0.85),
-    "p2": (2.42, 24.60),
-    "p2e": (2.44, 4.70),
-    "cmp_clk": (5.95, 2.69),
+    "p2": (2.34, 24.60),
+    "p2e": (2.38, 4.70),
+    "cmp_clk": (5.94, 2.60),
 }
 DRIVER_DELAY = 0.15       # buf_2 and inv_2 into 30 to 40 fF (tt)
 EDGE_TIME = 0.2
