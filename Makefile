@@ -5,7 +5,7 @@ BENCH ?= adc_dc
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout crossings dc-mismatch range-ends core-fold model-long idle-drift rst-release benches clean
+.PHONY: all sim layout test logic convert bench signoff tables plots phase-order cap-readout crossings dc-mismatch range-ends core-fold model-long idle-drift rst-release step-proof benches clean
 
 all: sim layout test
 
@@ -110,6 +110,12 @@ core-fold: layout
 model-long: sim layout
 	$(SIGNOFF) sim benches/long/model.toml model_long --corner tt --out $(BUILD)/model_long
 	cat $(BUILD)/model_long/spec/model_long/tt/summary.txt
+
+# adc_dc's records at its step cap, at half of it and at 0.5 ns, at tt and ff
+step-proof: sim layout
+	for corner in tt ff; do for bench in adc_step_cap adc_step_half adc_step_ref; do \
+		$(SIGNOFF) sim benches/long/step.toml $$bench --corner $$corner --out $(BUILD)/step/$$bench-$$corner; done; done
+	$(PYTHON) scripts/compare_steps.py $(BUILD)/step tt ff
 
 rst-release: sim layout
 	$(SIGNOFF) sim benches/long/rst_release.toml adc_dc --corner ff --out $(BUILD)/rst_release

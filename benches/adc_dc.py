@@ -24,7 +24,10 @@ WAKE_DELAY_NS = 5000.0
 # The reference pins (50 ohm, 100 nF) recover with a 5 us time constant, so the conversions that set beta, the
 # offset and the gain open six time constants after en.
 SETTLED_DELAY_NS = 30000.0
-STEP_NS = 1.0
+STEP_NS = 4.0
+# --step NS runs the same transients at another step cap, outside sign-off, to show that the records hold.
+if "--step" in sys.argv[1:]:
+    STEP_NS = float(sys.argv[sys.argv.index("--step") + 1])
 # Between the wake-up conversion (or the end of pre) and the settled conversions only the reference pins move, so
 # the clock stops low there and the macro idles with its switches still. It runs again a few periods before the
 # cycle that takes start.
