@@ -640,3 +640,61 @@ The CI time is held by the whole-macro transients at a 1 ns step, which two bist
      - minor
      - Take the savings in the first build and count the transistors in the netlist.
      - a count of the phase generator's devices in the bench that holds it
+
+The phase generator as built
+----------------------------
+
+The done signal of the plan above was dropped before the build. It needed the drawn comparator redrawn and extracted again with a new port, it replaced a row of the project with two new ones, and finding 52 showed that a hold which only done or pre can clear is itself a hazard. φ2's late fall is instead a delay of gate edges: three slow-fall stages behind the early φ2, whose last node is ORed with it, so the rows phase_comparator_to_phi2_fall (at least 10 ns) and phase_phi2_single_edge (one crossing under the seeded ±30 mV on vddd) keep their meaning and limits and guard the same hazards as before. The gated SR stores, the decision store's set gate with fval·force (finding 55), the ss 85 °C and ff −20 °C corners (finding 53, though not its 1.5 ns gap, see finding 63) and the sizing of each slow stage into its real load (finding 54) were kept from the plan. Reset acts on the output gate of every store, which closes finding 56 for all nine stores, and the count is 342 transistors (finding 57). A second reviewer, given only the specification and the changed plan, read it with single-gate, chain and store runs on the kit and found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 58
+     - A gated SR store does not clear while it is open with its input high
+     - With open and D high and reset low, the reviewer's store held Q at 1.800 V, since only Q_b took the reset. A φ2 enable store with the clock stopped high, a φ1 enable store with it stopped low, and the decision store would keep their switches closed.
+     - serious
+     - Reset acts on the output gate of every store (a third series PMOS and a parallel NMOS on Q), as built.
+     - rst_latch and rst_latch_high at tt, 0 switches closed (R41)
+   * - 59
+     - The phases themselves are not stopped by reset
+     - c1 and c2 follow a stopped clock with rst_n low, as they did with the library cells.
+     - minor
+     - None. c1 and c2 switch no signal path on their own, every switch that joins the signal path takes a store output that reset clears, and the rows leave c1 and c2 out as before.
+     - rst_latch, rst_latch_high and phase_order's rst_switches_open (R41)
+   * - 60
+     - vddd leakage at ff 85 °C
+     - An off pfet_01v8 at L 0.15 leaks 12 to 180 nA at ff 85 °C depending on its width, about 1 to 8 µA for the generator, with the phases running about 2.8 µA more.
+     - minor
+     - None. The power-down rows count the analog supply (vdda), and the generator runs on vddd.
+     - adc_pd, adc_pd_high and adc_pd_low at ff, 0.20 µA on vdda (R41)
+   * - 61
+     - pre is not retimed into the comparator clock
+     - If pre fell while the chain's first stage is high, a runt comparator clock of 1 to 3 ns would follow.
+     - minor
+     - None. pre falls 0.3 ns after a rising edge from the sequencer's register, while that stage is still low until the early φ2 has fallen. The design note says so.
+     - adc_dc, where the sequencer's pre falls before the first conversion of each transient (R43)
+   * - 62
+     - Coarse steps shorten a slow-fall chain
+     - A six-pair chain of L 20 stages gave 18.0 ns with fine steps and 16.5 ns at a 4 ns cap at ff −20 °C (−8 %), and −11 % at ss 85 °C.
+     - minor
+     - The built chain gives 13.7 ns at ff −20 °C with phase_order's 0.1 ns pacing, which leaves margin for the same loss against the 10 ns row. The records of adc_dc at 4 ns are compared with 2 and 0.5 ns.
+     - phase_order at ff −20 °C (R41), the step proof (R43)
+   * - 63
+     - The non-overlap window is narrow
+     - Slow stages of L 6 gave 0.56 ns break before make at ff and a 1.49 ns gap at ss; L 10 gave a gap of 2.18 ns.
+     - minor
+     - Non-overlap measured from the switch lines. With the slow stage of φ1 to φ2 at L 6, phase_order through signoff gave a 2.023 ns gap at ss 85 °C (R45), so that stage is now L 5.5. The gap target of 1.5 ns that finding 53 set can't be met with 0.5 ns break before make at ff −20 °C, since the stage's delay changes by a factor of two between those corners.
+     - phase_order at ss 85 °C and ff −20 °C with L 5, 5.5 and 6 (R45, R46) and at every corner on the final netlist (R46)
+   * - 64
+     - The slow stages are ramps of several nanoseconds
+     - The plan allowed ramps of a few ns, but one slow pair of the reviewer's chain fell 90 to 10 % in 7.7 ns at ff and 15.5 ns at ss. The built chain's middle stage takes about 11 ns at tt (7.3 at ff −20 °C, 17 at ss 85 °C) and its last stage about 5 ns.
+     - minor
+     - None beyond the order of the chain. Each slow node drives only an inverter into the next stage's long NMOS, whose PMOS recharges the next node if a chopped edge falls back, so noise on a middle ramp can only delay the fall. The last stage, whose buffer feeds the squared φ2, has the shortest ramp. No stage has hysteresis, so none has two solutions at one time point.
+     - phase_phi2_single_edge (the seeded ±30 mV on vddd over the late fall) at five corners, one crossing each (R41), and the records at 4, 2 and 0.5 ns (R43)

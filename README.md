@@ -13,8 +13,8 @@ WIMBEX is a fully differential 10-bit, 100 kS/s cyclic ADC hard macro in SKY130 
            +------------^------------+                 ^                 |
                         | switch controls              | cmp_clk         v
                  +------+------------------------------+-------------------+
- clk ----------->| phase generator: non-overlap, early phases, retiming      |
-                 | latches, force multiplexer, decision latch, drivers      |
+ clk ----------->| phase generator: non-overlap, early and late phases,      |
+                 | enable stores, forced decision store, drivers            |
                  +------^-----------------------------------------+---------+
                         | mode enables, force, pre                | dec
                  +------+-----------------------------------------v---------+
@@ -94,6 +94,13 @@ The runs:
 - R38: `signoff sim -j 1 signoff/wimbex.toml ota_loop --corner ss --at temp=-20,85` with the deck of commit f789640, which writes its loop gains: the figures of the deck without them (doc/plots/loop_gain.png).
 - R39: `signoff sim signoff/wimbex.toml flow --corner tt` and `logic --corner tt` on commit c979c07: setup slack 4.203 ns, hold slack 0.189 ns, no violation, in 2.5 CPU minutes (1 minute 48 s); logic.failures 0 and logic.unknowns 0 in about a second.
 - R40: `.ci/run` in a clean clone of commit c93d8ec on 2026-12-24 with an empty HOME, in a folder beside the shared lock, in 112 minutes (6,695 s), exit 0, 814 CPU minutes (48,661 s user and 199 s system for .ci/run and its children). make test passed (99 pytest tests). signoff/mdac_core.toml and signoff/wimbex.toml both ended SIGNOFF PASS: every row met, the stretch row model_sndr_hot printed unmet (59.28 dB at ff 85 °C), and the three planted faults of wimbex caught in 338 s. The spec checks took 6,276 s. The later commits change documents only.
+
+- R41: the transistor phase generator (cells/phasegen.spice, 342 devices) outside CI. phase_order from the generated deck (reading p2_tail for p2e_slow) at tt, ss −20 °C, ff 85 °C, ss 85 °C and ff −20 °C: break before make 0.953, 1.121, 0.842, 1.273 and 0.684 ns, amplify window 314.49, 314.19, 314.79, 315.43 and 313.83 ns, φ2 gap 1.444, 1.648, 1.320, 1.825 and 1.126 ns, comparator clock to the φ2 fall 18.40, 18.82, 19.32, 25.39 and 13.65 ns, one φ2 crossing and every switch open after rst_n at each. `signoff sim signoff/wimbex.toml phase_order --corner tt` with the rewritten deck gave the same figures (0.953, 314.487, 1.444 and 18.401 ns). rst_latch and rst_latch_high at tt: 0 switches closed, 0.356 µA from the references. adc_pd, adc_pd_high and adc_pd_low at ff: 0.204, 0.203 and 0.203 µA. store_step at tt: no state change of a closed store at caps of 0.1, 1, 4 and 16 ns. CPU at tt against the library-cell generator: phase_order 162 against 485 s, rst_latch 142 against 503 s.
+- R42: the hand-written phase_order deck against the generated one, both at tt on the library-cell generator (its p2e_slow node renamed p2_tail): every figure and all 170 printed lines equal, 36,273 time points in both, 401 against 476 CPU seconds.
+- R43: `make step-proof`'s runs (benches/long/step.toml) at tt and ff on the netlist of R41: adc_dc's three transients at a 4 ns step cap, at 2 ns and at 0.5 ns. All 12 records (estimation pair, eight DC inputs, two wake-up conversions) of each run equal the 0.5 ns run's at both corners, β 1.78476 (tt) and 1.78160 (ff); 0.40 LSB, agreement 0 at both. CPU for the bench (three transients and the model's block runs, eight to eighteen simulations sharing the cores): 46, 50 and 62 minutes at tt and 42, 40 and 73 at ff for 4, 2 and 0.5 ns. A first 0.5 ns run at tt had started on an earlier sizing of the same generator, and was run again.
+- R44: `signoff sim signoff/wimbex.toml mdac_settle --corner ss --at temp=-20` and `signoff sim signoff/mdac_core.toml core_settle --corner ss --at temp=-20` with the new edge times: 240.618 ns (190 CPU seconds) and 245.39 ns (89 CPU seconds).
+- R45: phase_order through signoff on the netlist of R41 at ss 85 °C and ff −20 °C and at the six crossings of benches/long/crossings.toml: a φ2 gap of 2.023 ns at ss 85 °C, over the 2 ns row (doc/failures.md), every other figure met (break before make at least 0.617 ns at ff −20 °C, amplify window at least 313.78 ns, comparator clock to the φ2 fall at least 12.72 ns, one φ2 crossing and every switch open after rst_n at each).
+- R46: the slow stage from φ1 to φ2 at L 5 and 5.5 in copies of the repository, phase_order at ss 85 °C and ff −20 °C: L 5 gave 0.493 ns break before make at ff −20 °C, L 5.5 a 1.898 ns gap at ss 85 °C and 0.554 ns break before make at ff −20 °C. L 5.5 was taken. Then `signoff sim signoff/wimbex.toml phase_order` at tt, ss and ff: break before make 0.865, 1.176 and 0.704 ns, amplify window 314.577, 314.45 and 314.752 ns, gap 1.354, 1.769 and 1.149 ns, comparator clock to the φ2 fall 18.398, 20.905 and 18.36 ns, one φ2 crossing, every switch open after rst_n; the edge times in scripts/make_core_benches.py are this tt run's.
 
 ## Quick start
 

@@ -107,7 +107,34 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 
 ## Truncation-error steps alone in phase_order
 - Failure: with a 5 ns ceiling and no forced points the bench merged edges and reported a break before make of -0.049 ns.
-- Fix: a pacing source forces 0.1 ns steps in windows around each clock edge; the deck takes about 4 minutes a corner and matches the 0.1 ns reference within 11 ps.
+- Fix: a pacing source forces 0.1 ns steps in windows around each clock edge; the deck takes about 4 minutes a corner and matches the 0.1 ns reference within 11 ps. The pacing points are now filled in by the deck's control section with `alter @vpace[pwl]`.
+
+## Figures of the rewritten phase_order deck moved by 12 ps
+- Failure: the first hand-written deck gave a break before make of 0.851 ns against 0.863 ns from the generated one, on the same netlist at tt (R42).
+- Cause: time points that differ in the last bit. A PULSE clock of the same waveform puts its breakpoints a bit away from the written PWL's, and pacing times written as 0.1n multiples differ from the netlist reader's. Both move the figures by 10 to 15 ps, the size of the deck's own error against the 0.1 ns reference.
+- Fix: the clock stays a written PWL and the pacing times are built as whole tenths times 1e-10. The deck then gave every figure and all 170 printed lines of the generated one, with the same 36,273 time points.
+
+## Slow-fall stages of the rebuilt phase generator
+- Failure: a chain of L 20 nfet stages did not find its transient operating point at ss (gmin and source stepping failed).
+- Fix: stages of L 8 at most, stacked two or three deep for more delay. Stacked long nfets are strongly superlinear (two in series about four times the delay of one, three about eight), so every delay was sized from simulated rows of the delay table, not by scaling.
+
+## φ2 gap over 2 ns at ss 85 °C
+- Failure: phase_order through signoff at ss 85 °C (high resistance and capacitance) gave a φ1 to φ2 gap of 2.023 ns against the 2 ns row on the first transistor build (R45). The build's own runs at that point, made with a header of their own, had given 1.825 ns.
+- Cause: the gap and the break before make at ff −20 °C both come from one slow stage, whose delay doubles from ff −20 °C to ss 85 °C.
+- Fix: that stage's nfet from L 6 to L 5.5, which gave 1.898 ns at ss 85 °C and 0.554 ns break before make at ff −20 °C. L 5 gave 0.493 ns there (R46).
+
+## cfo and htv logic of the rebuilt phase generator
+- Failure: cfo built as cso + p2·amp lost its opening between φ1 and φ2, and phase_order read an amplify window of −21 ns. htv driven from p2e alone cut the hts to htv break before make to 0.37 ns at ff −20 °C.
+- Fix: cfo = p2·amp + cso·(p2 + c1), and htv opens on p2e but closes on p2·p2e, in step with the other φ2 switches (R41).
+
+## Model block runs without the kit's cells
+- Failure: adc_dc's block runs for the model stopped with "unknown subckt ... sky130_fd_sc_hd__mux2_1" once the phase generator held no kit cell (R43, first tt run).
+- Cause: the core and comparator decks of the model drive their switches and comparator clock through kit cells, and until then the netlist that signoff writes for the bench had brought those cells along with the phase generator's.
+- Fix: those decks, and idle_drift's leakage deck, include the kit's cell library themselves.
+
+## Delay and gm/ID tables without the kit's start-up mode
+- Failure: scripts/gmid_tables.py ran its decks in a temporary folder with no .spiceinit, so every table row was made without `ngbehavior=hsa`, which the kit's start-up and signoff set.
+- Fix: the script writes that .spiceinit into each deck's folder. The tables made again with it differ by at most 1.6 % in any delay and in the fifth digit of gm/ID, and every delay that a device comment quotes holds to its printed digits.
 
 ## Whole-macro conversions past the sign-off time limit
 - Failure: the clean-clone CI run after the core split stopped adc_dc at tt after 45 minutes with no figure, so the DC, wake, power and agreement rows had no value and the run took 64 minutes.
@@ -151,7 +178,7 @@ With a 0.2 ns maximum step the first run stopped with 'timestep too small' at th
 ## Coarse steps traced to two bistable elements
 - Failure: one estimation conversion at tt on the present decks (trtol=1, the extracted core) gave a held residue 21 mV off in cycle 4, the first cycle whose decision fell from 1 to 0, when the step was capped at 8 ns instead of 1 ns (R16, run outside CI). In the same transient run with xtrtol=7, caps of 2, 4 and 8 ns gave β 1.78908, 1.79259 and 1.78298 against 1.78831 at 1 ns and trtol=1.
 - Cause: after a 3.5 ns step on the φ2 ramp, a single 0.25 ns step flipped two bistable elements at once. The Schmitt trigger switched with its input at 1.06 V, inside its hysteresis band (upper threshold about 1.19 V), and the decision latch changed state while its gate was closed, with p2 still high and p1 low. The reference switches therefore moved while Cs and Cf still closed the loop, as in finding 20. Newton started from a point where both states of each element solved the circuit. On silicon neither can leave its state without noise as large as its band, so this is a failure of the simulation, not of the circuit.
-- Fix: none. The decks keep the 1 ns step, which leaves no room for a coarser one. A delay for the late φ2 fall that ends in a fast edge without a bistable band, and a decision latch that Newton can't flip, would be needed before the step can grow.
+- Fix: at the time none, and the decks kept the 1 ns step. The phase generator was then rebuilt from transistors, with the late φ2 fall a chain of slow-fall inverters and every latch a gated SR store that is clamped while closed (doc/design.md, "Phases"). adc_dc now runs at a 4 ns step, and its records at 4, 2 and 0.5 ns are compared by `make step-proof` (R43).
 
 ## Conversion error with xtrtol=7 traced to the residues
 - Failure: with xtrtol=7 the ff conversions gave 1.6 LSB, with −0.41 V at code 163 or 164 against 162.1 (R13 and a run outside CI).
