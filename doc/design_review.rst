@@ -691,7 +691,7 @@ The done signal of the plan above was dropped before the build. It needed the dr
      - Slow stages of L 6 gave 0.56 ns break before make at ff and a 1.49 ns gap at ss; L 10 gave a gap of 2.18 ns.
      - minor
      - Non-overlap measured from the switch lines. With the slow stage of φ1 to φ2 at L 6, phase_order through signoff gave a 2.023 ns gap at ss 85 °C (R45), so that stage is now L 5.5. The gap target of 1.5 ns that finding 53 set can't be met with 0.5 ns break before make at ff −20 °C, since the stage's delay changes by a factor of two between those corners.
-     - phase_order at ss 85 °C and ff −20 °C with L 5, 5.5 and 6 (R45, R46) and at every corner on the final netlist (R46)
+     - phase_order at ss 85 °C and ff −20 °C with L 5, 5.5 and 6 (R45, R46), and on the final netlist at every corner (R46, R48) and at the six crossings (R49)
    * - 64
      - The slow stages are ramps of several nanoseconds
      - The plan allowed ramps of a few ns, but one slow pair of the reviewer's chain fell 90 to 10 % in 7.7 ns at ff and 15.5 ns at ss. The built chain's middle stage takes about 11 ns at tt (7.3 at ff −20 °C, 17 at ss 85 °C) and its last stage about 5 ns.

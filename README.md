@@ -31,32 +31,33 @@ The MDAC core (the OTA, and the switch, capacitor and CMFB array), the comparato
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R40 |
-| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R40 |
-| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R40 |
-| power | ≤ 0.5 mW | 0.277 mW | tt | extracted core, comparator and bias | R40 |
-| powerdown_current | ≤ 2 µA | 0.203 µA | ff | schematic phase generator | R40 |
-| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R40 |
-| mdac_settling | ≤ 310 ns | 240.7 ns (−20 °C), 215.1 ns (85 °C) | ss | extracted core, schematic phase generator | R40 |
-| mdac_phase_margin | ≥ 60° | 67.46° (−20 °C), 68.93° (85 °C) | ss | extracted core | R40 |
-| ota_stability | ≥ 60° | 69.42° / 67.46° / 69.74° | tt / ss / ff | extracted core | R40 |
-| cmfb_stability | ≥ 60° | 84.38° / 84.57° / 84.87° | tt / ss / ff | extracted core | R40 |
-| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R40 |
-| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −35.2 mV, mean + 3σ = +27.5 mV | tt | extracted core and comparator | R40 |
-| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R40 |
-| phase_break_before_make | ≥ 0.5 ns | 0.863 / 1.177 / 0.668 ns | tt / ss / ff | schematic | R40 |
-| phase_amplify_window | ≥ 313 ns | 314.5 / 315.3 / 314.1 ns | tt / ss / ff | schematic | R40 |
-| phase_gap_phi2 | ≤ 2 ns | 1.041 / 1.498 / 0.841 ns | tt / ss / ff | schematic | R40 |
-| phase_comparator_to_phi2_fall | ≥ 10 ns | 25.53 / 33.64 / 19.41 ns | tt / ss / ff | schematic | R40 |
-| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R40 |
-| core_settling (mdac_core) | ≤ 310 ns | 245.3 ns (−20 °C), 217.4 ns (85 °C) | ss | every cell drawn | R40 |
-| model_sndr | ≥ 58.5 dB | 59.81 / 59.99 / 59.28 dB | tt / ss / ff | model, from extracted block runs | R40 |
-| model_sndr_hot (stretch) | ≥ 60 dB | unmet: 59.45 / 59.73 / 59.28 dB at 85 °C | tt / ss / ff | model, from extracted block runs | R40 |
-| model_agreement | ≤ 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model against the extracted core | R40 |
-| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | no corner | Icarus, sequencer and model | R40 |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 4.203 ns, 0.189 ns, 0 violations | the flow's slow and fast Liberty corners | OpenROAD flow, routed sequencer | R40 |
+| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R48 |
+| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R48 |
+| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R48 |
+| power | ≤ 0.5 mW | 0.272 mW | tt | extracted core, comparator and bias | R48 |
+| powerdown_current | ≤ 2 µA | 0.204 µA | ff | schematic phase generator | R48 |
+| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R48 |
+| mdac_settling | ≤ 310 ns | 240.6 ns (−20 °C), 215.1 ns (85 °C) | ss | extracted core, schematic phase generator | R48 |
+| mdac_phase_margin | ≥ 60° | 67.46° (−20 °C), 68.93° (85 °C) | ss | extracted core | R48 |
+| ota_stability | ≥ 60° | 69.42° / 67.46° / 69.74° | tt / ss / ff | extracted core | R48 |
+| cmfb_stability | ≥ 60° | 84.38° / 84.57° / 84.87° | tt / ss / ff | extracted core | R48 |
+| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R48 |
+| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −35.3 mV, mean + 3σ = +27.5 mV | tt | extracted core and comparator | R48 |
+| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R48 |
+| phase_break_before_make | ≥ 0.5 ns | 0.865 / 1.176 / 0.704 ns | tt / ss / ff | schematic | R48 |
+| phase_amplify_window | ≥ 313 ns | 314.6 / 314.5 / 314.8 ns | tt / ss / ff | schematic | R48 |
+| phase_gap_phi2 | ≤ 2 ns | 1.354 / 1.769 / 1.149 ns | tt / ss / ff | schematic | R48 |
+| phase_comparator_to_phi2_fall | ≥ 10 ns | 18.40 / 20.91 / 18.36 ns | tt / ss / ff | schematic | R48 |
+| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R48 |
+| phase_store_holds, phase_decision_store_holds | 0 | 0 state changes of a closed store at caps of 0.1, 1, 4 and 16 ns | tt | schematic phase generator | R48 |
+| core_settling (mdac_core) | ≤ 310 ns | 245.4 ns (−20 °C), 217.4 ns (85 °C) | ss | every cell drawn | R48 |
+| model_sndr | ≥ 58.5 dB | 59.76 / 60.10 / 59.28 dB | tt / ss / ff | model, from extracted block runs | R48 |
+| model_sndr_hot (stretch) | ≥ 60 dB | unmet: 59.46 / 59.72 / 59.28 dB at 85 °C | tt / ss / ff | model, from extracted block runs | R48 |
+| model_agreement | ≤ 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model against the extracted core | R48 |
+| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | no corner | Icarus, sequencer and model | R48 |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 4.203 ns, 0.189 ns, 0 violations | the flow's slow and fast Liberty corners | OpenROAD flow, routed sequencer | R48 |
 
-R40 gave every figure of R32 again, with the same 36 records of adc_dc. Both planted faults of the circuits, the layout fault and the logic fault were caught (bias_startup_gate, comparator_pair_length, cs_unit_on_cf and sequencer_phi1_rising_edge). In R40 the eight DC inputs gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 at tt, ss and ff against the ideal 25.6 to 981.3, so the errors left are those of rounding to whole codes; the largest unrounded error after the gain fit is 0.06, 0.06 and 0.09 LSB. β is 1.78831, 1.78979 and 1.78723. The model's eight codes equal the transistors' at every corner. The stretch row model_sndr_hot is printed and gates nothing: the model's noise is about twice the plan's budget (review finding 49, doc/datasheet.md). R13 ran two deck changes that were taken out afterwards (xtrtol=7, and rst_n held through the idle of the third train), and both are described in doc/failures.md.
+R48 ran the transistor phase generator and a 4 ns step. Both planted faults of the circuits, the layout fault and the logic fault were caught (bias_startup_gate, comparator_pair_length, cs_unit_on_cf and sequencer_phi1_rising_edge). In R48 the eight DC inputs gave the codes 26, 162, 299, 435, 572, 708, 845 and 981 at tt, ss and ff against the ideal 25.6 to 981.3, the same as in R40, so the errors left are those of rounding to whole codes; the largest unrounded error after the gain fit is 0.10, 0.04 and 0.10 LSB. β is 1.78476, 1.78862 and 1.78160 (1.78831, 1.78979 and 1.78723 with the library-cell generator in R40). The model's eight codes equal the transistors' at every corner. The stretch row model_sndr_hot is printed and gates nothing: the model's noise is about twice the plan's budget (review finding 49, doc/datasheet.md). R13 ran two deck changes that were taken out afterwards (xtrtol=7, and rst_n held through the idle of the third train), and both are described in doc/failures.md.
 
 The runs:
 
@@ -101,6 +102,9 @@ The runs:
 - R44: `signoff sim signoff/wimbex.toml mdac_settle --corner ss --at temp=-20` and `signoff sim signoff/mdac_core.toml core_settle --corner ss --at temp=-20` with the new edge times: 240.618 ns (190 CPU seconds) and 245.39 ns (89 CPU seconds).
 - R45: phase_order through signoff on the netlist of R41 at ss 85 °C and ff −20 °C and at the six crossings of benches/long/crossings.toml: a φ2 gap of 2.023 ns at ss 85 °C, over the 2 ns row (doc/failures.md), every other figure met (break before make at least 0.617 ns at ff −20 °C, amplify window at least 313.78 ns, comparator clock to the φ2 fall at least 12.72 ns, one φ2 crossing and every switch open after rst_n at each).
 - R46: the slow stage from φ1 to φ2 at L 5 and 5.5 in copies of the repository, phase_order at ss 85 °C and ff −20 °C: L 5 gave 0.493 ns break before make at ff −20 °C, L 5.5 a 1.898 ns gap at ss 85 °C and 0.554 ns break before make at ff −20 °C. L 5.5 was taken. Then `signoff sim signoff/wimbex.toml phase_order` at tt, ss and ff: break before make 0.865, 1.176 and 0.704 ns, amplify window 314.577, 314.45 and 314.752 ns, gap 1.354, 1.769 and 1.149 ns, comparator clock to the φ2 fall 18.398, 20.905 and 18.36 ns, one φ2 crossing, every switch open after rst_n; the edge times in scripts/make_core_benches.py are this tt run's.
+- R47: the step proof on the final netlist (L 5.5): adc_step_ref (0.5 ns) at tt and ff in benches/long/step.toml, beside the clean-clone CI run R48, whose adc_dc ran at the 4 ns cap. All 12 records of each corner equal, β 1.78476 (tt) and 1.78160 (ff), 0.40 LSB and agreement 0 in both runs. The 4 ns and 2 ns runs of benches/long/step.toml on this netlist were started with them and stopped unfinished, to give the CI run the cores, so the 2 ns comparison is that of R43.
+- R48: `.ci/run` in a clean clone of commit 1ec47ea on 2026-12-25 with an empty HOME, in a folder beside the shared lock, in 53 minutes (3,184 s), exit 0, 308 CPU minutes (18,358 s user and 113 s system), with the two 0.5 ns runs of R47 beside it for its first 37 minutes. make test passed (99 pytest tests). signoff/mdac_core.toml and signoff/wimbex.toml both ended SIGNOFF PASS: every row met, the stretch row model_sndr_hot printed unmet (59.28 dB at ff 85 °C), and the three planted faults of wimbex caught in 253 s (sequencer_phi1_rising_edge 236 failed checks, bias_startup_gate 0.00085, comparator_pair_length 29.54 dB). The later commits change documents only.
+- R49: `signoff sim benches/long/crossings.toml phase_order` at the six crossings on the final netlist, after R48: break before make 0.704 to 1.176 ns (least at x_ff_highrc), amplify window 314.45 to 315.02 ns, gap 1.149 to 1.769 ns (most at x_ss_cold and x_ss_lowrc), comparator clock to the φ2 fall 17.23 to 20.97 ns, one φ2 crossing and every switch open after rst_n at each.
 
 ## Quick start
 
@@ -152,11 +156,13 @@ This machine has eight cores. signoff runs up to eight benches at once and each 
 
 | Bench | Time | Notes |
 |---|---|---|
-| adc_dc | about 104 minutes for the three corners at once in R40 and 99 in R32 (69 to 73 in R19, before the OTA resize and the model) | three transients a corner at trtol=1 and a 1 ns step, and one set of the model's block runs a corner (the same decks as model_sndr's, their CPU not printed by adc_dc) |
+| adc_dc | 42 to 46 CPU minutes a corner at the 4 ns cap (R43), about 130 for the three corners; 99 to 104 minutes of wall time with the library-cell phase generator at 1 ns (R32, R40) | three transients a corner at trtol=1 and a 4 ns step, and one set of the model's block runs a corner (the same decks as model_sndr's, their CPU not printed by adc_dc) |
 | model_sndr | 2 to 4 minutes a run, six runs (tt, ss and ff, each also at 85 °C) in R32 | block runs of 215 to 280 CPU seconds each under CI's load (165 s on a quieter machine, R25), the model's 4,136 conversions in about 2 s |
 | offset_mc | 29 minutes for the 30 samples at tt in R19 | about 1.5 CPU minutes a sample at a 2 ns step, 2.2 at 1 ns |
-| phase_order | 10 minutes for three corners in R19 | |
-| rst_latch, rst_latch_high | 13 and 20 minutes for three corners each in R19 | |
+| phase_order | 162 CPU seconds at tt (R41), 485 with the library-cell generator | |
+| rst_latch, rst_latch_high | 142 CPU seconds for rst_latch at tt (R41), 503 with the library-cell generator | |
+| store_step | about 3 CPU minutes (R41) | four transients of the phase generator at step caps of 0.1 to 16 ns, at tt |
+| make step-proof | 40 to 73 CPU minutes a run, six runs (R43) | outside CI |
 | mdac_settle, ota_loop, bias_start, adc_pd | a few minutes each | |
 | signoff/mdac_core.toml | about 1 minute | DRC, LVS, extraction, the planted fault and core_settle at ss |
 | planted fault comparator_pair_length | a few minutes | model_sndr at tt, ss and ff on a patched copy |
@@ -166,4 +172,4 @@ This machine has eight cores. signoff runs up to eight benches at once and each 
 | planted fault sequencer_phi1_rising_edge | about a second | the logic bench on a patched copy |
 | make test | under 10 s | pytest |
 
-The whole CI run took 112 minutes (6,695 s) in R40 and 104 in R32, against the 85 minutes that this build aimed at and the specification's 30, and stays listed in signoff/pending (ci_time). R40 used 814 CPU minutes on eight cores, so the run is bound by CPU, not by the order of the benches. The logic bench and the flow added about 3 CPU minutes and the logic fault a second. Most of the time is still adc_dc's nine whole-macro transients at a 1 ns step, about 38 CPU minutes each on a quiet machine (R36) and 56 or more under CI's load. The levers measured outside CI are in doc/failures.md. Taken: stopping the clock between the wake-up and the settled conversions, a 2 ns step in offset_mc, a 4 ns step in the model's core transient (its fit within 0.005 mV of a 1 ns run) and ten noise points a decade (within 0.1 % of twenty). Not taken: xtrtol=7, which was taken in R13 and taken out because it moves the residues by millivolts at ff (R16), a step cap above 1 ns, at which the φ2 Schmitt trigger and the decision latch flip (R16), reltol=1e-3 and 3e-4, method=gear, and device bypass, which cut a train's CPU by 29 % but moved the last decisions of 5 and 6 of 12 records at tt and ff (R34, R36).
+The whole CI run took 53 minutes (3,184 s) and 308 CPU minutes in R48, against the 45 minutes that the present build aims at and the specification's 30, and stays listed in signoff/pending (ci_time). For its first 37 minutes six 0.5 ns simulations of the step proof ran beside it, and its last minutes are the planted faults, which run one after another, so the run used 5.8 of the 8 cores on average. R40, with the library-cell phase generator at a 1 ns step, took 112 minutes and 814 CPU minutes. The transistor phase generator (342 devices against 786) and the 4 ns step cap, whose records equal those of 2 ns and 0.5 ns runs at tt and ff (R43, R47), took adc_dc from about 530 to about 130 CPU minutes. The levers measured outside CI before are in doc/failures.md. Taken: stopping the clock between the wake-up and the settled conversions, a 2 ns step in offset_mc, a 4 ns step in the model's core transient and ten noise points a decade. Not taken: xtrtol=7, which moves the residues by millivolts at ff (R16), reltol=1e-3 and 3e-4, method=gear, and device bypass, which moved the last decisions of 5 and 6 of 12 records at tt and ff (R34, R36).

@@ -35,40 +35,41 @@ Every row of the specification and of the project's configurations, from the cle
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R40 |
-| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R40 |
-| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R40 |
-| power | ≤ 0.5 mW | 0.277 mW | tt | extracted core, comparator and bias | R40 |
-| powerdown_current | ≤ 2 µA | 0.203 µA | ff | schematic phase generator | R40 |
-| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R40 |
-| mdac_settling | ≤ 310 ns | 240.7 ns (−20 °C), 215.1 ns (85 °C) | ss | extracted core, schematic phase generator | R40 |
-| mdac_phase_margin | ≥ 60° | 67.46° (−20 °C), 68.93° (85 °C) | ss | extracted core | R40 |
-| ota_stability | ≥ 60° | 69.42° / 67.46° / 69.74° | tt / ss / ff | extracted core | R40 |
-| cmfb_stability | ≥ 60° | 84.38° / 84.57° / 84.87° | tt / ss / ff | extracted core | R40 |
-| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R40 |
-| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −35.2 mV, mean + 3σ = +27.5 mV | tt | extracted core and comparator | R40 |
-| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R40 |
-| phase_break_before_make | ≥ 0.5 ns | 0.863 / 1.177 / 0.668 ns | tt / ss / ff | schematic | R40 |
-| phase_amplify_window | ≥ 313 ns | 314.5 / 315.3 / 314.1 ns | tt / ss / ff | schematic | R40 |
-| phase_gap_phi2 | ≤ 2 ns | 1.041 / 1.498 / 0.841 ns | tt / ss / ff | schematic | R40 |
-| phase_comparator_to_phi2_fall | ≥ 10 ns | 25.53 / 33.64 / 19.41 ns | tt / ss / ff | schematic | R40 |
-| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R40 |
-| core_settling (mdac_core) | ≤ 310 ns | 245.3 ns (−20 °C), 217.4 ns (85 °C) | ss | every cell drawn | R40 |
-| model_sndr | ≥ 58.5 dB | 59.81 / 59.99 / 59.28 dB | tt / ss / ff | model, from extracted block runs | R40 |
-| model_sndr_hot (stretch) | ≥ 60 dB | unmet: 59.45 / 59.73 / 59.28 dB at 85 °C | tt / ss / ff | model, from extracted block runs | R40 |
-| model_agreement | ≤ 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model against the extracted core | R40 |
-| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | no corner | Icarus, sequencer and model | R40 |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 4.203 ns, 0.189 ns, 0 violations | the flow's slow and fast Liberty corners | OpenROAD flow, routed sequencer | R40 |
+| conversion_typical | ≤ 2 LSB | 0.40 LSB | tt | extracted core, comparator and bias | R48 |
+| dc_linearity | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R48 |
+| wake_conversion | ≤ 2 LSB | 0.40 / 0.40 / 0.40 LSB | tt / ss / ff | extracted core, comparator and bias | R48 |
+| power | ≤ 0.5 mW | 0.272 mW | tt | extracted core, comparator and bias | R48 |
+| powerdown_current | ≤ 2 µA | 0.204 µA | ff | schematic phase generator | R48 |
+| powerdown_clock_high, powerdown_clock_low | ≤ 2 µA | 0.203 µA, 0.203 µA | ff | schematic phase generator | R48 |
+| mdac_settling | ≤ 310 ns | 240.6 ns (−20 °C), 215.1 ns (85 °C) | ss | extracted core, schematic phase generator | R48 |
+| mdac_phase_margin | ≥ 60° | 67.46° (−20 °C), 68.93° (85 °C) | ss | extracted core | R48 |
+| ota_stability | ≥ 60° | 69.42° / 67.46° / 69.74° | tt / ss / ff | extracted core | R48 |
+| cmfb_stability | ≥ 60° | 84.38° / 84.57° / 84.87° | tt / ss / ff | extracted core | R48 |
+| bias_startup | 0.99 to 1.01 | 1.00 after en and after the supply ramp | tt / ss / ff | extracted bias | R48 |
+| offset_3sigma | ±40 mV | 30 samples: mean − 3σ = −35.3 mV, mean + 3σ = +27.5 mV | tt | extracted core and comparator | R48 |
+| rst_n_opens_switches_low, _high | 0 | 0 switches closed | tt / ss / ff | schematic phase generator | R48 |
+| phase_break_before_make | ≥ 0.5 ns | 0.865 / 1.176 / 0.704 ns | tt / ss / ff | schematic | R48 |
+| phase_amplify_window | ≥ 313 ns | 314.6 / 314.5 / 314.8 ns | tt / ss / ff | schematic | R48 |
+| phase_gap_phi2 | ≤ 2 ns | 1.354 / 1.769 / 1.149 ns | tt / ss / ff | schematic | R48 |
+| phase_comparator_to_phi2_fall | ≥ 10 ns | 18.40 / 20.91 / 18.36 ns | tt / ss / ff | schematic | R48 |
+| phase_phi2_single_edge | 1 | 1 | tt / ss / ff | schematic | R48 |
+| phase_store_holds, phase_decision_store_holds | 0 | 0 state changes of a closed store at caps of 0.1, 1, 4 and 16 ns | tt | schematic phase generator | R48 |
+| core_settling (mdac_core) | ≤ 310 ns | 245.4 ns (−20 °C), 217.4 ns (85 °C) | ss | every cell drawn | R48 |
+| model_sndr | ≥ 58.5 dB | 59.76 / 60.10 / 59.28 dB | tt / ss / ff | model, from extracted block runs | R48 |
+| model_sndr_hot (stretch) | ≥ 60 dB | unmet: 59.46 / 59.72 / 59.28 dB at 85 °C | tt / ss / ff | model, from extracted block runs | R48 |
+| model_agreement | ≤ 1 LSB | 0 / 0 / 0 LSB | tt / ss / ff | model against the extracted core | R48 |
+| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | no corner | Icarus, sequencer and model | R48 |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 4.203 ns, 0.189 ns, 0 violations | the flow's slow and fast Liberty corners | OpenROAD flow, routed sequencer | R48 |
 
 ## Conversion
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Estimated β | 1.78831 | 1.78979 | 1.78723 | R32 |
-| Largest DC code error after the gain fit, eight inputs | 0.40 LSB | 0.40 LSB | 0.40 LSB | R32 |
-| Largest unrounded error after the gain fit | 0.06 LSB | 0.06 LSB | 0.09 LSB | R32 |
-| Code error of the conversions started 5.04 µs after en | 0.40 LSB | 0.40 LSB | 0.40 LSB | R32 |
-| Offset | −0.07 LSB | −0.06 LSB | −0.03 LSB | R32 |
+| Estimated β | 1.78476 | 1.78862 | 1.78160 | R48 |
+| Largest DC code error after the gain fit, eight inputs | 0.40 LSB | 0.40 LSB | 0.40 LSB | R48 |
+| Largest unrounded error after the gain fit | 0.10 LSB | 0.04 LSB | 0.10 LSB | R48 |
+| Code error of the conversions started 5.04 µs after en | 0.40 LSB | 0.40 LSB | 0.40 LSB | R48 |
+| Offset | 0.00 LSB | 0.00 LSB | −0.09 LSB | R48 |
 | Power from vdda and vddd while converting | 0.277 mW | 0.196 mW | 0.394 mW | R32 |
 | Model SNDR at −1 dBFS (stretch 60 dB at 85 °C) | 59.81 dB (59.45 at 85 °C) | 59.99 dB (59.73 at 85 °C) | 59.28 dB | R32 |
 | Model codes against transistor codes, eight DC inputs | 0 LSB | 0 LSB | 0 LSB | R32 |
@@ -91,7 +92,7 @@ The sequencer's own power is not simulated, so the power figures hold the analog
 
 An earlier run (R14) gave 6.73 LSB on sample 3. It ran with xtrtol=7 and with rst_n held through the idle of the third train, both since taken out (doc/failures.md).
 
-`make range-ends` converts the estimation pair and −0.6, −0.3, +0.3 and +0.6 V in one transient at tt, nominal and on the same three fixed-seed samples, with the gain fitted on those four points (R28). The top conversion reads 1023, the highest code, where the ideal transfer gives 1024.0, so every part shows 1 LSB there against the 2 LSB of the DC row. Unrounded, each end lies within 0.11 LSB of the ideal transfer, so no part saturates at either end of the full scale.
+`make range-ends` converts the estimation pair and −0.6, −0.3, +0.3 and +0.6 V in one transient at tt, nominal and on the same three fixed-seed samples, with the gain fitted on those four points (R28, on the library-cell phase generator and not run again since). The top conversion reads 1023, the highest code, where the ideal transfer gives 1024.0, so every part shows 1 LSB there against the 2 LSB of the DC row. Unrounded, each end lies within 0.11 LSB of the ideal transfer, so no part saturates at either end of the full scale.
 
 | Part | β | −0.6 V | −0.3 V | +0.3 V | +0.6 V | Largest unrounded error |
 |---|---|---|---|---|---|---|
@@ -140,18 +141,18 @@ The loop-gain plot holds the three networks that carry a conversion. The lowest 
 | Bias | output current | 10.2 µA (tt), 7.75 µA (ss), 13.7 µA (ff) | bias_start, same configuration |
 | Bias | block current | 15.7 µA (tt), 12.0 µA (ss), 21.2 µA (ff) | bias_start, same run |
 | Capacitor array | Cs, Cf and Ch per side | 1.181, 1.476 and 2.362 pF (tt), 1.338, 1.672 and 2.675 pF (ss), 1.035, 1.293 and 2.069 pF (ff), Cs/Cf 0.800 at each corner | cap_readout, R9 |
-| Phase generator | break before make, shortest | 0.668 ns (ff), 1.151 ns (ss); 0.668 to 1.153 ns at the crossings | phase_order, R10 and R11 |
-| Phase generator | amplify window | 314.1 ns (ff), 315.3 ns (ss); 314.1 ns at worst at the crossings | phase_order, R10 and R11 |
-| Phase generator | comparator clock to the late fall of φ2 | 19.48 ns (ff), 33.76 ns (ss); 20.07 ns at worst at the crossings | phase_order, R10 and R11 |
-| Phase generator | gap before φ2 | 0.841 ns (ff), 1.498 ns (ss) | phase_order, R10 |
-| Phase generator | crossings of the squared φ2 under a 30 mV disturbance on vddd | 1 at every corner and crossing | phase_order, R10 and R11 |
+| Phase generator | break before make, shortest | 0.865 ns (tt), 1.176 ns (ss), 0.704 ns (ff); 0.554 ns at ff −20 °C | phase_order, R46 |
+| Phase generator | amplify window | 314.58 ns (tt), 314.45 ns (ss), 314.75 ns (ff); 313.84 ns at ff −20 °C | phase_order, R46 |
+| Phase generator | comparator clock to the late fall of φ2 | 18.40 ns (tt), 20.91 ns (ss), 18.36 ns (ff); 12.72 ns at ff −20 °C, 27.29 ns at ss 85 °C | phase_order, R46 |
+| Phase generator | gap before φ2 | 1.354 ns (tt), 1.769 ns (ss), 1.149 ns (ff); 1.898 ns at ss 85 °C | phase_order, R46 |
+| Phase generator | crossings of the squared φ2 under a 30 mV disturbance on vddd | 1 at tt, ss, ff, ss 85 °C and ff −20 °C (R46), and at the six crossings (R49) | phase_order, R46 and R49 |
 | Phase generator | size | 342 transistors (nfet_01v8 and pfet_01v8), no library cell, resistor or capacitor: nine gated SR stores (8 enable stores of 17 and the decision store with its force gate, 163), 119 in the switch gates, 21 in the late fall of φ2 and 39 in the clock, reset, early φ2, non-overlap, comparator clock and phase drivers | cells/phasegen.spice, counted from its device lines |
 
-The comparator, switch and bias figures marked as development runs predate the drawn core and come from single `signoff sim` runs on the schematic. The OTA's figures are from the resize of R22, extracted unless marked. The phase_order figures at tt did not finish in R10. In R19 they are 0.863 ns break before make, 314.5 ns amplify window, 1.041 ns gap and 25.53 ns from the comparator clock to the late fall.
+The comparator, switch and bias figures marked as development runs predate the drawn core and come from single `signoff sim` runs on the schematic. The OTA's figures are from the resize of R22, extracted unless marked. The phase generator figures are from its transistor build, whose first sizing (a φ1 to φ2 stage of L 6) gave a 2.023 ns gap at ss 85 °C (R45) and was changed to L 5.5.
 
 ## Corner crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges (R11), on the OTA before review finding C1 and the 0.6 V reference. The crossings were not run again on the OTA of R22, except the switch resistance at the new reference levels (R20). No bench stopped working and no row was missed. The closest margins are at ff, 1.9 V, 85 °C with high resistance and capacitance, where break before make is 0.668 ns, the amplify window 314.1 ns and the residue settling 215.4 ns, slower there than at any corner. The full table, with every figure and the time of each run, is doc/tables/crossings.md.
+Each block's shortest bench was run once at the crossings of the specification's ranges (R11), on the OTA before review finding C1 and the 0.6 V reference. The crossings were not run again on the OTA of R22, except the switch resistance at the new reference levels (R20). No bench stopped working and no row was missed. The closest margins were at ff, 1.9 V, 85 °C with high resistance and capacitance, where break before make was 0.668 ns, the amplify window 314.1 ns and the residue settling 215.4 ns, slower there than at any corner. These phase figures are of the library-cell phase generator. On the transistor build, phase_order at the six crossings gave at least 0.704 ns break before make, at least 314.45 ns amplify window and at most a 1.769 ns gap (R49). The full table, with every figure and the time of each run, is doc/tables/crossings.md.
 
 | Bench | Figure | Limit | x_ss_cold | x_ff_hot_low | x_ss_lowrc | x_ff_highrc | a17_d19 | a19_d17 |
 |---|---|---|---|---|---|---|---|---|
