@@ -105,6 +105,7 @@ The runs:
 - R47: the step proof on the final netlist (L 5.5): adc_step_ref (0.5 ns) at tt and ff in benches/long/step.toml, beside the clean-clone CI run R48, whose adc_dc ran at the 4 ns cap. All 12 records of each corner equal, β 1.78476 (tt) and 1.78160 (ff), 0.40 LSB and agreement 0 in both runs. The 4 ns and 2 ns runs of benches/long/step.toml on this netlist were started with them and stopped unfinished, to give the CI run the cores, so the 2 ns comparison is that of R43.
 - R48: `.ci/run` in a clean clone of commit 1ec47ea on 2026-12-25 with an empty HOME, in a folder beside the shared lock, in 53 minutes (3,184 s), exit 0, 308 CPU minutes (18,358 s user and 113 s system), with the two 0.5 ns runs of R47 beside it for its first 37 minutes. make test passed (99 pytest tests). signoff/mdac_core.toml and signoff/wimbex.toml both ended SIGNOFF PASS: every row met, the stretch row model_sndr_hot printed unmet (59.28 dB at ff 85 °C), and the three planted faults of wimbex caught in 253 s (sequencer_phi1_rising_edge 236 failed checks, bias_startup_gate 0.00085, comparator_pair_length 29.54 dB). The later commits change documents only.
 - R49: `signoff sim benches/long/crossings.toml phase_order` at the six crossings on the final netlist, after R48: break before make 0.704 to 1.176 ns (least at x_ff_highrc), amplify window 314.45 to 315.02 ns, gap 1.149 to 1.769 ns (most at x_ss_cold and x_ss_lowrc), comparator clock to the φ2 fall 17.23 to 20.97 ns, one φ2 crossing and every switch open after rst_n at each.
+- R50: `make plots` in the clean clone of R48 after that run, 3 minutes: the DC error, loop gain and layout plots came out byte for byte as committed, and the residue settling (from R48's mdac_settle) and the model's spectrum and DNL and INL (from a new `make model-long` at tt: DNL 0.370 LSB, INL 0.248 LSB, no missing code, SNDR 59.68 dB at −1 dBFS) were taken from it.
 
 ## Quick start
 

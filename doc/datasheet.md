@@ -117,7 +117,7 @@ Power-down draws 0.20 µA from vdda at ff with the clock running, stopped high a
 | DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | ota, mdac_array, comparator, bias | signoff/mdac_core.toml, R32 |
 | Area | 20,196 µm² (ota), 39,352 µm² (mdac_array), 1,829 µm² (comparator), 2,210 µm² (bias) | layout | R32 |
 
-![Residue settling through the largest P step, ss, 1.7 V, −20 °C, 241 ns into the 0.05 % band (R37)](plots/residue_settling.png)
+![Residue settling through the largest P step, ss, 1.7 V, −20 °C, 241 ns into the 0.05 % band, drawn by make plots from R48 (R50)](plots/residue_settling.png)
 
 ![OTA differential loop gain in the T, H and P networks at ff, 1.9 V, 85 °C, the corner with the lowest margin of the three in R40 (83.7°), drawn by make plots from that run](plots/loop_gain.png)
 
@@ -192,15 +192,15 @@ Distortion stays within the plan's 60 µV rms. The curvature and settling terms 
 
 ## Real-number model
 
-![Model spectrum at −1 dBFS, tt](plots/model_spectrum.png)
+![Model spectrum at −1 dBFS, tt (R50)](plots/model_spectrum.png)
 
-![Model DNL and INL from a slow ramp, tt](plots/model_linearity.png)
+![Model DNL and INL from a slow ramp, tt (R50)](plots/model_linearity.png)
 
-`make model-long` at tt (R31) converts a ramp of 24,576 conversions from −0.605 to +0.605 V (15 to 31 hits a code): DNL 0.37 LSB and INL 0.23 LSB at the worst code, with no missing code, both from the model's noise. Its SNDR against input level:
+`make model-long` at tt (R50) converts a ramp of 24,576 conversions from −0.605 to +0.605 V (15 to 31 hits a code): DNL 0.37 LSB and INL 0.25 LSB at the worst code (0.37 and 0.23 LSB with the library-cell phase generator, R31), with no missing code, both from the model's noise. Its SNDR against input level:
 
 | Level | −40 | −30 | −20 | −10 | −6 | −3 | −1 | 0 dBFS |
 |---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | 21.40 | 31.13 | 41.03 | 50.80 | 54.71 | 57.59 | 59.64 | 60.50 |
+| SNDR (dB) | 21.41 | 31.13 | 41.03 | 50.80 | 54.69 | 57.60 | 59.68 | 60.50 |
 
 ## Runs
 
@@ -212,6 +212,6 @@ Distortion stays within the plan's 60 µV rms. The curvature and settling terms 
 - R17: `make dc-mismatch` on 2026-12-24, on the decks of commit 7197017.
 - R18: the third train of `make rst-release` at ff, 2026-12-24, described in the README.
 - R19: `.ci/run` in a clean clone of commit 11f7c07, 2026-12-24, described in the README.
-- R20 to R40: described in the README (R20 the switch at the reference levels, R22 the OTA resize, R25 the model's noise at ff, R28 `make range-ends`, R31 `make model-long`, R32 and R40 the clean-clone CI runs, R33 to R36 the device-bypass trials, R39 the flow and logic benches).
+- R20 to R50: described in the README (R20 the switch at the reference levels, R22 the OTA resize, R25 the model's noise at ff, R28 `make range-ends`, R31 `make model-long`, R32 and R40 the clean-clone CI runs, R33 to R36 the device-bypass trials, R39 the flow and logic benches).
 - R37: `signoff sim signoff/wimbex.toml mdac_settle --corner ss --at temp=-20` with the waveform written, drawn by scripts/plot_settle.py: 240.662 ns, the figure of the deck without the waveform.
 - R38: `signoff sim -j 1 signoff/wimbex.toml ota_loop --corner ss --at temp=-20,85` with the loop gains written, drawn by scripts/plot_loop.py: the figures of the deck without them (T 87.05° and 86.97°, H 93.86° and 93.27°, P 88.03° and 88.30°, tx 67.46° and 68.93°).
