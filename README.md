@@ -116,7 +116,7 @@ make convert         # the whole macro at typical: estimation pair, eight DC inp
 make test            # pytest: decoder and its command line, spectrum, block fit, model, logic cases
 ```
 
-`make convert` runs adc_dc at tt: three whole-macro transients and the model's block runs at once, 46 CPU minutes on four simulations (R43), so about a quarter of an hour on an idle machine, and prints the records, codes and β. `make test` takes under 10 s. `make logic` runs the sequencer's sign-off bench and reset test in Icarus in about a second. The host decoder runs from the repository as `PYTHONPATH=host python3 -m wimbex_host FORCED0 FORCED1 VOLT:RECORD ...` (negative voltages as they are, such as -0.57:000010101100110), or as `python3 -m wimbex_host` after `pip install .`.
+`make convert` runs adc_dc at tt: three whole-macro transients and the model's block runs at once, 46 CPU minutes on four simulations (R43, 22 minutes of wall time with other runs beside it), and prints the records, codes and β. `make test` takes under 10 s. `make logic` runs the sequencer's sign-off bench and reset test in Icarus in about a second. The host decoder runs from the repository as `PYTHONPATH=host python3 -m wimbex_host FORCED0 FORCED1 VOLT:RECORD ...` (negative voltages as they are, such as -0.57:000010101100110), or as `python3 -m wimbex_host` after `pip install .`.
 
 `make signoff` runs the whole sign-off, `make bench BENCH=NAME CORNER=ss` one bench at one corner, `make layout` draws the MDAC core's leaves into build/gds, and `make tables` rewrites the gm/ID and delay tables in doc/tables from the kit. These run outside sign-off, each with its own configuration under benches/long:
 
