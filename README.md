@@ -102,7 +102,7 @@ The runs:
 - R44: `signoff sim signoff/wimbex.toml mdac_settle --corner ss --at temp=-20` and `signoff sim signoff/mdac_core.toml core_settle --corner ss --at temp=-20` with the new edge times: 240.618 ns (190 CPU seconds) and 245.39 ns (89 CPU seconds).
 - R45: phase_order through signoff on the netlist of R41 at ss 85 °C and ff −20 °C and at the six crossings of benches/long/crossings.toml: a φ2 gap of 2.023 ns at ss 85 °C, over the 2 ns row (doc/failures.md), every other figure met (break before make at least 0.617 ns at ff −20 °C, amplify window at least 313.78 ns, comparator clock to the φ2 fall at least 12.72 ns, one φ2 crossing and every switch open after rst_n at each).
 - R46: the slow stage from φ1 to φ2 at L 5 and 5.5 in copies of the repository, phase_order at ss 85 °C and ff −20 °C: L 5 gave 0.493 ns break before make at ff −20 °C, L 5.5 a 1.898 ns gap at ss 85 °C and 0.554 ns break before make at ff −20 °C. L 5.5 was taken. Then `signoff sim signoff/wimbex.toml phase_order` at tt, ss and ff: break before make 0.865, 1.176 and 0.704 ns, amplify window 314.577, 314.45 and 314.752 ns, gap 1.354, 1.769 and 1.149 ns, comparator clock to the φ2 fall 18.398, 20.905 and 18.36 ns, one φ2 crossing, every switch open after rst_n; the edge times in scripts/make_core_benches.py are this tt run's.
-- R47: the step proof on the final netlist (L 5.5): adc_step_ref (0.5 ns) at tt and ff in benches/long/step.toml, beside the clean-clone CI run R48, whose adc_dc ran at the 4 ns cap. All 12 records of each corner equal, β 1.78476 (tt) and 1.78160 (ff), 0.40 LSB and agreement 0 in both runs. The 4 ns and 2 ns runs of benches/long/step.toml on this netlist were started with them and stopped unfinished, to give the CI run the cores, so the 2 ns comparison is that of R43.
+- R47: the step proof on the final netlist (L 5.5): adc_step_ref (0.5 ns) at tt and ff in benches/long/step.toml, beside the clean-clone CI run R48, whose adc_dc ran at the 4 ns cap. All 12 records of each corner equal, β 1.78476 (tt) and 1.78160 (ff), 0.40 LSB and agreement 0 in both runs. The 4 ns and 2 ns runs of benches/long/step.toml on this netlist were started with them and stopped unfinished, to give the CI run the cores. adc_step_half (2 ns) at tt and ff, run after R48 on a quiet machine, gave the same 12 records at both corners, in 35 and 33 CPU minutes (11 and 10 minutes of wall time).
 - R48: `.ci/run` in a clean clone of commit 1ec47ea on 2026-12-25 with an empty HOME, in a folder beside the shared lock, in 53 minutes (3,184 s), exit 0, 308 CPU minutes (18,358 s user and 113 s system), with the two 0.5 ns runs of R47 beside it for its first 37 minutes. make test passed (99 pytest tests). signoff/mdac_core.toml and signoff/wimbex.toml both ended SIGNOFF PASS: every row met, the stretch row model_sndr_hot printed unmet (59.28 dB at ff 85 °C), and the three planted faults of wimbex caught in 253 s (sequencer_phi1_rising_edge 236 failed checks, bias_startup_gate 0.00085, comparator_pair_length 29.54 dB). The later commits change documents only.
 - R49: `signoff sim benches/long/crossings.toml phase_order` at the six crossings on the final netlist, after R48: break before make 0.704 to 1.176 ns (least at x_ff_highrc), amplify window 314.45 to 315.02 ns, gap 1.149 to 1.769 ns (most at x_ss_cold and x_ss_lowrc), comparator clock to the φ2 fall 17.23 to 20.97 ns, one φ2 crossing and every switch open after rst_n at each.
 - R50: `make plots` in the clean clone of R48 after that run, 3 minutes: the DC error, loop gain and layout plots came out byte for byte as committed, and the residue settling (from R48's mdac_settle) and the model's spectrum and DNL and INL (from a new `make model-long` at tt: DNL 0.370 LSB, INL 0.248 LSB, no missing code, SNDR 59.68 dB at −1 dBFS) were taken from it.
