@@ -98,20 +98,16 @@ end
     return rows
 
 
-def delay_rows(corner, cell, folder):
-    vdd, temp = CORNERS[corner]
-    load = "10f"
+def measure_delay(corner, cell, load, preamble, vdd, width_ns, stop_ns, body, folder):
+    """Input-to-output delays of one gate for a rising and a falling input, as a table row."""
     deck = f"""* delay of {cell} into {load}
-.lib "{LIB}" {corner}
-.include "{STDCELLS}"
-.temp {temp}
+{preamble}
 vdd vdd 0 {vdd}
-va a 0 pulse(0 {vdd} 1n 100p 100p 5n 10n)
-X1 a 0 0 vdd vdd y sky130_fd_sc_hd__{cell}
-cl y 0 {load}
+va a 0 pulse(0 {vdd} 1n 100p 100p {width_ns}n {2 * width_ns}n)
+{body}
 .control
 set num_threads=1
-tran 5p 12n
+tran 5p {stop_ns}n
 meas tran tdrise trig v(a) val={vdd/2} rise=1 targ v(y) val={vdd/2} cross=1
 meas tran tdfall trig v(a) val={vdd/2} fall=1 targ v(y) val={vdd/2} cross=2
 echo "row $&tdrise $&tdfall"
@@ -123,6 +119,14 @@ echo "row $&tdrise $&tdfall"
             rise, fall = (float(value) for value in line.split()[1:])
             return {"corner": corner, "cell": cell, "load": load, "delay_a_rise_ns": rise * 1e9, "delay_a_fall_ns": fall * 1e9}
     raise RuntimeError(f"no delay for {cell} at {corner}")
+
+
+def delay_rows(corner, cell, folder):
+    vdd, temp = CORNERS[corner]
+    load = "10f"
+    preamble = f'.lib "{LIB}" {corner}\n.include "{STDCELLS}"\n.temp {temp}'
+    body = f"X1 a 0 0 vdd vdd y sky130_fd_sc_hd__{cell}\ncl y 0 {load}"
+    return measure_delay(corner, cell, load, preamble, vdd, 5, 12, body, folder)
 
 
 def mos(name, kind, drain, gate, source, width, length):
@@ -146,27 +150,8 @@ def own_rows(corner, gate, folder):
         devices += [mos("ln", "n", "z", "y", "0", load_n, 0.15), mos("lp", "p", "z", "y", "vdd", load_p, 0.15), "cz z 0 10f"]
     else:
         devices.append(f"cl y 0 {load}")
-    body = "\n".join(devices)
-    deck = f"""* delay of {gate} into {load}
-.lib "{LIB}" {process}
-.temp {temp}
-vdd vdd 0 {vdd}
-va a 0 pulse(0 {vdd} 1n 100p 100p 60n 120n)
-{body}
-.control
-set num_threads=1
-tran 5p 125n
-meas tran tdrise trig v(a) val={vdd/2} rise=1 targ v(y) val={vdd/2} cross=1
-meas tran tdfall trig v(a) val={vdd/2} fall=1 targ v(y) val={vdd/2} cross=2
-echo "row $&tdrise $&tdfall"
-.endc
-.end
-"""
-    for line in run_deck(deck, folder).splitlines():
-        if line.startswith("row "):
-            rise, fall = (float(value) for value in line.split()[1:])
-            return {"corner": corner, "cell": gate, "load": load, "delay_a_rise_ns": rise * 1e9, "delay_a_fall_ns": fall * 1e9}
-    raise RuntimeError(f"no delay for {gate} at {corner}")
+    preamble = f'.lib "{LIB}" {process}\n.temp {temp}'
+    return measure_delay(corner, gate, load, preamble, vdd, 60, 125, "\n".join(devices), folder)
 
 
 def in_folder(function, *args):
